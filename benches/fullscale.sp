@@ -1,0 +1,33 @@
+FOGS full-scale output current at code 255
+.include benches/harness.spice
+.include benches/stimulus/fullscale.spice
+
+.save i(vsensep) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2) v(xdut.gp3) v(xdut.gn3) v(xdut.gp4) v(xdut.gn4) v(xdut.gp5) v(xdut.gn5) v(xdut.gp6) v(xdut.gn6) v(xdut.gp7) v(xdut.gn7) v(xdut.gp8) v(xdut.gn8) v(xdut.gp9) v(xdut.gn9) v(xdut.gp10) v(xdut.gn10) v(xdut.gp11) v(xdut.gn11) v(xdut.gp12) v(xdut.gn12) v(xdut.gp13) v(xdut.gn13) v(xdut.gp14) v(xdut.gn14) v(xdut.gp15) v(xdut.gn15) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb1) v(xdut.gnb1) v(xdut.gpb2) v(xdut.gnb2) v(xdut.gpb3) v(xdut.gnb3) 
+.tran 20p 12.6n 0 200p
+
+.control
+set num_threads=1
+op
+run
+meas tran outp_average avg i(vsensep) from=11.5n to=12.5n
+let current_ma = outp_average*1e3
+
+* gate pairs at their rails before the third falling edge
+let lo = 0.1*dvdd
+let hi = 0.9*dvdd
+let gate_faults = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
+  meas tran gp find v(xdut.gp$k) at=12.4n
+  meas tran gn find v(xdut.gn$k) at=12.4n
+  if not ((gp < lo & gn > hi) | (gp > hi & gn < lo))
+    let gate_faults = gate_faults + 1
+  end
+end
+if gate_faults > 0
+  let current_ma = 0
+end
+echo fullscale.gate_faults = $&gate_faults
+echo fullscale.current_ma = $&current_ma
+quit
+.endc
+.end

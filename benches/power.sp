@@ -1,0 +1,21 @@
+FOGS power from both supplies, codes alternating 0 and 255
+.include benches/harness.spice
+.include benches/stimulus/power.spice
+
+.save i(va) i(vd)
+.tran 50p {tstop}
+.meas tran analog_current avg i(va) from={warmup*period + period/2} to={tstop}
+.meas tran digital_current avg i(vd) from={warmup*period + period/2} to={tstop}
+
+.control
+set num_threads=1
+op
+run
+let analog_mw = -analog_current*vdd*1e3
+let digital_mw = -digital_current*dvdd*1e3
+let total_mw = analog_mw + digital_mw
+echo power.analog_mw = $&analog_mw
+echo power.digital_mw = $&digital_mw
+echo power.total_mw = $&total_mw
+.endc
+.end

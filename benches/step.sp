@@ -1,0 +1,58 @@
+FOGS full-scale step settling from the latching clock edge
+.include benches/harness.spice
+.include benches/stimulus/step.spice
+
+.save i(vsensep) i(vsensen) v(CLK)
+.tran 10p {tstop}
+
+* latching falling edges of the up and down steps at the pin
+.meas tran edge_up when v(CLK)={dvdd/2} fall=4
+.meas tran edge_down when v(CLK)={dvdd/2} fall=6
+
+.control
+set num_threads=1
+op
+run
+linearize
+let idiff = i(vsensep) - i(vsensen)
+let step = time[1] - time[0]
+let position = vector(length(time))
+
+* settled levels over the last 0.5 ns of each hold
+let up_end = floor((edge_down - time[0])/step) - 1
+let down_end = length(time) - 1
+let window = floor(0.5e-9/step)
+let high = mean(idiff[up_end - window, up_end])
+let low = mean(idiff[down_end - window, down_end])
+let lsb = (high - low)/255
+
+* last excursion beyond half an lsb
+let up_start = floor((edge_up - time[0])/step) + 1
+let outside = abs(idiff - high) > 0.5*lsb
+let last_up = vecmax(outside[up_start, up_end]*position[up_start, up_end])
+let down_start = floor((edge_down - time[0])/step) + 1
+let outside = abs(idiff - low) > 0.5*lsb
+let last_down = vecmax(outside[down_start, down_end]*position[down_start, down_end])
+let settle_up = (time[last_up] - edge_up)*1e9
+let settle_down = (time[last_down] - edge_down)*1e9
+if last_up = 0
+  let settle_up = 0
+end
+if last_down = 0
+  let settle_down = 0
+end
+let settling_ns = settle_up
+if settle_down > settle_up
+  let settling_ns = settle_down
+end
+let span_ma = (high - low)*1e3
+let edge_up_ns = edge_up*1e9
+let edge_down_ns = edge_down*1e9
+echo step.edge_up_ns = $&edge_up_ns
+echo step.edge_down_ns = $&edge_down_ns
+echo step.span_ma = $&span_ma
+echo step.settling_up_ns = $&settle_up
+echo step.settling_down_ns = $&settle_down
+echo step.settling_ns = $&settling_ns
+.endc
+.end
