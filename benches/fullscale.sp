@@ -26,8 +26,8 @@ end
 if gate_faults > 0
   let current_ma = 0
 end
-echo fullscale.gate_faults = $&gate_faults
-echo fullscale.current_ma = $&current_ma
+echo gate_faults = $&gate_faults
+echo current_ma = $&current_ma
 quit
 .endc
 .end

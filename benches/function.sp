@@ -58,9 +58,9 @@ if gate_faults > 0
   let error_lsb = 99
 end
 let span_ma = span*1e3
-echo function.span_ma = $&span_ma
-echo function.gate_faults = $&gate_faults
-echo function.error_lsb = $&error_lsb
+echo span_ma = $&span_ma
+echo gate_faults = $&gate_faults
+echo error_lsb = $&error_lsb
 quit
 .endc
 .end

@@ -39,11 +39,11 @@ foreach direction up down
   let crossing = first + vecmax(below*vector(length(part)))
   let ideal = before + (after - before)*(vector(length(part)) + first > crossing)
   let area = mean(part - ideal)*length(part)*step*1e12
-  echo glitch.area_${direction}_pvs = $&area
+  echo area_${direction}_pvs = $&area
   if abs(area) > worst
     let worst = abs(area)
   end
 end
-echo glitch.area_pvs = $&worst
+echo area_pvs = $&worst
 .endc
 .end

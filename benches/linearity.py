@@ -165,19 +165,19 @@ def main():
     before, after = parse_probe(log)
     sensitivity = (before - after) / before
 
-    print(f"linearity.inl_lsb = {max(abs(value) for value in inl):.6g}")
-    print(f"linearity.dnl_lsb = {max(abs(value) for value in dnl):.6g}")
+    print(f"inl_lsb = {max(abs(value) for value in inl):.6g}")
+    print(f"dnl_lsb = {max(abs(value) for value in dnl):.6g}")
     if not mismatch:
         codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
         rowcol_inl, _ = linearity.inl_dnl(codes, rowcol, count=256)
-        print(f"linearity.inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
-    print(f"linearity.span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
-    print(f"linearity.element_check = {check:.3g}")
-    print(f"linearity.sensitivity_10mv_pct = {sensitivity * 100:.4g}")
+        print(f"inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
+    print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
+    print(f"element_check = {check:.3g}")
+    print(f"sensitivity_10mv_pct = {sensitivity * 100:.4g}")
     source_margin, cascode_margin = parse_margins(log)
-    print(f"linearity.source_margin_v = {source_margin:.4g}")
-    print(f"linearity.cascode_margin_v = {cascode_margin:.4g}")
-    print(f"linearity.unit_output_mohm = {_unit_output_resistance(elements):.4g}")
+    print(f"source_margin_v = {source_margin:.4g}")
+    print(f"cascode_margin_v = {cascode_margin:.4g}")
+    print(f"unit_output_mohm = {_unit_output_resistance(elements):.4g}")
     _write_elements(folder / "elements.csv", elements)
 
     if check > SELF_CHECK:

@@ -14,8 +14,8 @@ run
 let analog_mw = -analog_current*vdd*1e3
 let digital_mw = -digital_current*dvdd*1e3
 let total_mw = analog_mw + digital_mw
-echo power.analog_mw = $&analog_mw
-echo power.digital_mw = $&digital_mw
-echo power.total_mw = $&total_mw
+echo analog_mw = $&analog_mw
+echo digital_mw = $&digital_mw
+echo total_mw = $&total_mw
 .endc
 .end

@@ -48,11 +48,11 @@ end
 let span_ma = (high - low)*1e3
 let edge_up_ns = edge_up*1e9
 let edge_down_ns = edge_down*1e9
-echo step.edge_up_ns = $&edge_up_ns
-echo step.edge_down_ns = $&edge_down_ns
-echo step.span_ma = $&span_ma
-echo step.settling_up_ns = $&settle_up
-echo step.settling_down_ns = $&settle_down
-echo step.settling_ns = $&settling_ns
+echo edge_up_ns = $&edge_up_ns
+echo edge_down_ns = $&edge_down_ns
+echo span_ma = $&span_ma
+echo settling_up_ns = $&settle_up
+echo settling_down_ns = $&settle_down
+echo settling_ns = $&settling_ns
 .endc
 .end
