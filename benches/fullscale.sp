@@ -19,11 +19,11 @@ let gate_faults = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
   meas tran gp find v(xdut.gp$k) at=12.4n
   meas tran gn find v(xdut.gn$k) at=12.4n
-  if not ((gp < lo & gn > hi) | (gp > hi & gn < lo))
+  if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
     let gate_faults = gate_faults + 1
   end
 end
-if gate_faults > 0
+if gate_faults gt 0
   let current_ma = 0
 end
 echo gate_faults = $&gate_faults

@@ -19,7 +19,7 @@ let count = length(codes)
 let sample = vector(count)
 let gate_faults = 0
 let j = 0
-dowhile j < count
+dowhile j lt count
   let at = (warmup + j + 1.5)*period - 0.5e-9
   meas tran outp find i(vsensep) at=$&at
   meas tran outn find i(vsensen) at=$&at
@@ -27,7 +27,7 @@ dowhile j < count
   foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
     meas tran gp find v(xdut.gp$k) at=$&at
     meas tran gn find v(xdut.gn$k) at=$&at
-    if not ((gp < lo & gn > hi) | (gp > hi & gn < lo))
+    if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
       let gate_faults = gate_faults + 1
     end
   end
@@ -38,7 +38,7 @@ end
 let low = 0
 let high = 0
 let j = count - 1
-dowhile j >= 0
+dowhile j ge 0
   if codes[j] = 0
     let low = sample[j]
   end
@@ -51,10 +51,10 @@ let span = high - low
 let lsb = span/255
 let error = abs(sample - low - lsb*codes)/lsb
 let error_lsb = vecmax(error)
-if span < 0.9*8e-3 | span > 1.1*8e-3
+if span lt 0.9*8e-3 | span gt 1.1*8e-3
   let error_lsb = 99
 end
-if gate_faults > 0
+if gate_faults gt 0
   let error_lsb = 99
 end
 let span_ma = span*1e3

@@ -3,15 +3,22 @@ FOGS midscale glitch impulse, codes 127 and 128
 .include benches/stimulus/glitch.spice
 
 .save v(loadp) v(loadn) v(CLK)
-.tran 10p {tstop}
-.meas tran edge_up when v(CLK)={dvdd/2} fall=4
-.meas tran edge_down when v(CLK)={dvdd/2} fall=6
+.tran 10p {tstop} 0 50p
 
 .control
 set num_threads=1
+let half = dvdd/2
 op
 run
+
+* latching falling edges at the pin, kept across the new plot
+meas tran edge_up when v(CLK)=$&half fall=4
+meas tran edge_down when v(CLK)=$&half fall=6
+set edge_up = $&edge_up
+set edge_down = $&edge_down
 linearize
+let edge_up = $edge_up
+let edge_down = $edge_down
 let vdiff = v(loadp) - v(loadn)
 let step = time[1] - time[0]
 let window = floor(0.5e-9/step)
@@ -21,29 +28,27 @@ let down_start = floor((edge_down - time[0])/step) + 1
 let down_end = length(time) - 1
 
 * area against an ideal step at the last 50 % crossing
-let worst = 0
-foreach direction up down
-  if '$direction' eq 'up'
-    let first = up_start
-    let final = up_end
-  else
-    let first = down_start
-    let final = down_end
-  end
+compose starts values $&up_start $&down_start
+compose ends values $&up_end $&down_end
+let areas = vector(2)
+foreach direction 0 1
+  let first = starts[$direction]
+  let final = ends[$direction]
   let before = mean(vdiff[first - 1 - window, first - 1])
   let after = mean(vdiff[final - window, final])
   let middle = (before + after)/2
   let part = vdiff[first, final]
   let sign = (after - before)/abs(after - before)
-  let below = (part - middle)*sign < 0
+  let below = (part - middle)*sign lt 0
   let crossing = first + vecmax(below*vector(length(part)))
-  let ideal = before + (after - before)*(vector(length(part)) + first > crossing)
-  let area = mean(part - ideal)*length(part)*step*1e12
-  echo area_${direction}_pvs = $&area
-  if abs(area) > worst
-    let worst = abs(area)
-  end
+  let ideal = before + (after - before)*(vector(length(part)) + first gt crossing)
+  let areas[$direction] = mean(part - ideal)*length(part)*step*1e12
 end
+let rising = areas[0]
+let falling = areas[1]
+let worst = vecmax(abs(areas))
+echo rising_area_pvs = $&rising
+echo falling_area_pvs = $&falling
 echo area_pvs = $&worst
 .endc
 .end

@@ -2,19 +2,25 @@ FOGS full-scale step settling from the latching clock edge
 .include benches/harness.spice
 .include benches/stimulus/step.spice
 
-.save i(vsensep) i(vsensen) v(CLK)
-.tran 10p {tstop}
+.save v(loadp) v(loadn) v(CLK)
+.tran 10p {tstop} 0 50p
 
-* latching falling edges of the up and down steps at the pin
-.meas tran edge_up when v(CLK)={dvdd/2} fall=4
-.meas tran edge_down when v(CLK)={dvdd/2} fall=6
 
 .control
 set num_threads=1
+let half = dvdd/2
 op
 run
+
+* latching falling edges at the pin, kept across the new plot
+meas tran edge_up when v(CLK)=$&half fall=4
+meas tran edge_down when v(CLK)=$&half fall=6
+set edge_up = $&edge_up
+set edge_down = $&edge_down
 linearize
-let idiff = i(vsensep) - i(vsensen)
+let edge_up = $edge_up
+let edge_down = $edge_down
+let idiff = (v(loadp) - v(loadn))/75
 let step = time[1] - time[0]
 let position = vector(length(time))
 
@@ -28,10 +34,10 @@ let lsb = (high - low)/255
 
 * last excursion beyond half an lsb
 let up_start = floor((edge_up - time[0])/step) + 1
-let outside = abs(idiff - high) > 0.5*lsb
+let outside = abs(idiff - high) gt 0.5*lsb
 let last_up = vecmax(outside[up_start, up_end]*position[up_start, up_end])
 let down_start = floor((edge_down - time[0])/step) + 1
-let outside = abs(idiff - low) > 0.5*lsb
+let outside = abs(idiff - low) gt 0.5*lsb
 let last_down = vecmax(outside[down_start, down_end]*position[down_start, down_end])
 let settle_up = (time[last_up] - edge_up)*1e9
 let settle_down = (time[last_down] - edge_down)*1e9
@@ -42,7 +48,7 @@ if last_down = 0
   let settle_down = 0
 end
 let settling_ns = settle_up
-if settle_down > settle_up
+if settle_down gt settle_up
   let settling_ns = settle_down
 end
 let span_ma = (high - low)*1e3
