@@ -164,7 +164,7 @@ def main():
     codes, optimized = linearity.read_sweep(folder / "sweep_optimized.txt")
     inl, dnl = linearity.inl_dnl(codes, optimized, count=256)
     elements = parse_elements(log)
-    check = _self_check(elements, dict(zip(codes, optimized)))
+    check = same_draw_error(elements, dict(zip(codes, optimized)))
     before, after, expected = parse_probe(log)
     sensitivity = (before - after) / before
 
@@ -192,7 +192,7 @@ def main():
                          f"not the {expected * 100:.3g} % of its gm/Id within 0.5 %")
 
 
-def _self_check(elements, sweep):
+def same_draw_error(elements, sweep):
     """Largest relative difference between an element alone and the same state in the sweep."""
     same_state = {"B0": 1, "B1": 2, "B2": 4, "B3": 8, "T1": 16}
     worst = 0.0

@@ -24,12 +24,12 @@ Review of the plan
      - critical
      - Model currents and transistor INL taken from different decks see different mismatch draws, so the model agreement fails in most seeds.
      - One ngspice session on one circuit instance measures the element currents, the currents at a second output voltage and the 256-code sweep. It fails when an element measured alone and the same state in the sweep differ by more than 1e-4 of the element.
-     - Row element_self_check (linearity.element_check). The model and its two-draw refusal case are not built yet.
+     - Row element_self_check (linearity.element_check), and tests/test_linearity_bench.py, where element currents of one mismatch draw against the sweep of another must be refused. The model is not built yet.
    * - R3
      - major
      - A DC operating point leaves a symmetric latch at its metastable point, so both switches of a pair half conduct and full scale reads about half.
      - Every testbench with flip-flops is a transient from a converged operating point that clocks them twice before measuring. A failed explicit ``op`` voids the run, and a gate pair not within 10 % of its rails fails the figure.
-     - Rows function_gates and fullscale_gates, and the figures of function, fullscale, step, glitch and power. The static sweep holds no latches.
+     - Rows function_gates and fullscale_gates, and the planted fault driver_output_swapped, which leaves one switch gate floating and must fail fullscale_gates. The static sweep holds no latches.
    * - R4
      - major
      - A single latch on the falling edge is transparent while CLK is high, so the output moves after the rising edge and settling measured from the fall is negative.
@@ -43,7 +43,7 @@ Review of the plan
    * - R6
      - major
      - A gradient source found by the drain net shifts only part of a split source, and with resistive extraction the net names vanish and the gradient silently disappears.
-     - fogs/gradient.py selects sg13_hv_pmos devices by gate on VBP and diffusions on AVDD and a quarter-cell net in either order, checks the summed widths, and the testbench checks that 10 mV on the four quarter-cells of one source moves it by 3.3 % within 0.5 %.
+     - fogs/gradient.py selects sg13_hv_pmos devices by gate on VBP and diffusions on AVDD and a quarter-cell net in either order, checks the summed widths, and the testbench checks that 10 mV on the four quarter-cells of one source moves it by the change that their own gm/Id predicts, within 0.5 % (3.3 % at typical, 2.7 % at slow).
      - tests/test_gradient.py (swapped terminals, split fingers, missing net, wrong width) and row gradient_sensitivity. The extracted array is not built yet.
    * - R7
      - major

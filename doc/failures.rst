@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry is a failure met while the first release was built, with its cause and its fix.
+
+Unary source 15 never switched in the static sweep
+--------------------------------------------------
+
+The 256-code sweep of the linearity testbench repeated codes 224 to 239 at codes 240 to 255. The gate of every element is a B-source of the swept code, and ngspice evaluated ``floor(v(code)/16+0.001)>=15`` as false where the floor was exactly 15, while ``>=14`` held at 14. The conditions now compare against half-integer thresholds (``> 14.5``) and offset every floor by a quarter of its step. tests/test_linearity_bench.py evaluates every element's condition in ngspice over all 256 codes in both orders.
+
+Comparisons in control-language assignments wrote files
+-------------------------------------------------------
+
+In the step testbench ``let outside = abs(idiff - high) > 0.5*lsb`` redirected the output of ``let`` to a file named ``0.5*lsb``, so the settling time came out negative. ngspice reads ``>`` and ``<`` on a command line as redirection. Every testbench now uses ``gt``, ``lt`` and ``ge`` in control-language expressions.
+
+Measures of .meas cards were not visible to the control block
+-------------------------------------------------------------
+
+Figures computed in ``.control`` from ``.meas`` results were empty, and every ``op`` or ``linearize`` opens a new plot in which the vectors of the previous one are not found. The testbenches now measure with the ``meas`` command after ``run``, carry values across ``linearize`` in shell variables, and the linearity testbench writes out its per-element loop rather than keeping a loop counter across ``op`` runs.
+
+Settling read the switch current, not the load
+----------------------------------------------
+
+The first step testbench took the current through the sense sources, which includes the 2 pF load current, so it missed the output pole and gave 0.79 ns. Settling is now taken on the load voltage divided by 75 ohm (1.17 ns at typical).
+
+Gradient probe failed at the slow corner
+----------------------------------------
+
+The check that 10 mV on the four quarter-cells of one unary source moves it by 3.3 % within 0.5 % failed at the slow corner, where the source moved by 2.67 %. At 125 C the unit runs at a larger overdrive for the same current, so its gm/Id is lower than the 3.3 /V of the 0.6 V design point. The check now holds the measured change to the change predicted by the same four devices' gm/Id in the same operating point, within 0.5 %. This still catches a shift lost on part of a source or applied with the wrong sign.
+
+Reference pin and VBP could not share a net
+-------------------------------------------
+
+fogs_bias first joined its IREF port to VBP through the kit's Rparasitic element, which signoff refused because the kit has no subcircuit of that name. IREF now leaves VBP through a diode-connected hv NMOS, so the pin sits one gate-source drop below VBP (0.76 V at slow, 1.05 V at typical, 1.39 V at fast) and the outside sink must work from 0.75 V.
