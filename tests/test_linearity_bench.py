@@ -15,7 +15,7 @@ spec.loader.exec_module(bench)
 
 
 def draw(name):
-    elements = bench.parse_elements((CASES / f"linearity_slow_{name}_elements.log").read_text())
+    elements = bench.parse_elements((CASES / f"linearity_slow_{name}_elements.txt").read_text())
     codes, values = linearity.read_sweep(CASES / f"linearity_slow_{name}_sweep.txt")
     return elements, dict(zip(codes, values))
 
@@ -35,7 +35,7 @@ def test_two_draws_are_refused():
 
 
 def test_short_element_list_is_refused():
-    text = (CASES / "linearity_slow_nominal_elements.log").read_text()
+    text = (CASES / "linearity_slow_nominal_elements.txt").read_text()
     with pytest.raises(bench.BenchError):
         bench.parse_elements(text[: len(text) // 2])
 
