@@ -50,7 +50,28 @@ The unit source is sized by fogs/sizing.py from the current-source area equation
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `make test`, whose `signoff run signoff/fogs.toml` simulated the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, neither of which exists yet. Where a row draws mismatch, the figure is the worst of its 8 seeds.
+
+| Row | Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| function_typical, function | function.error_lsb | 0.5 LSB | 0.0034 | 0.0027 | 0.0046 |
+| inl | linearity.inl_lsb, gradient and mismatch | 0.7 LSB | 0.166 | 0.137 | 0.199 |
+| dnl | linearity.dnl_lsb, gradient and mismatch | 0.5 LSB | 0.177 | 0.158 | 0.201 |
+| inl_gradient | linearity.inl_lsb, gradient alone | 0.2 LSB | 0.050 | 0.040 | 0.058 |
+| inl_gradient_rowcol | linearity.inl_rowcol_lsb, same array in row-column order | printed | 0.189 | 0.153 | 0.222 |
+| full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 |
+| settling | step.settling_ns | 4 ns | 1.17 | 1.24 | 1.13 |
+| glitch (stretch) | glitch.area_pvs | 5 pV*s | 0.22 | 0.19 | 0.23 |
+| power | power.total_mw | 35 mW | 14.0 | | |
+| startup | startup.time_us | 5 us | 0.25 | 0.35 | 0.16 |
+| startup_hv_gate | startup.hv_vgs_max_v | 3.3 V | 2.34 | 2.55 | 2.16 |
+| startup_lv_device | startup.lv_max_v | 1.65 V | 1.19 | 1.07 | 1.31 |
+| source_margin | linearity.source_margin_v, Vsd above Vdsat | 0.2 V | 0.59 | 0.66 | 0.54 |
+| cascode_margin | linearity.cascode_margin_v, Vsd above Vdsat | 0.2 V | 1.32 | 0.78 | 1.80 |
+| element_self_check | linearity.element_check | 1e-4 | 1e-8 | 2e-5 | 3e-8 |
+| gradient_sensitivity | linearity.sensitivity_error_pct | 0.5 % | -0.03 | -0.02 | -0.04 |
+
+The rows inl, dnl, inl_gradient and settling are specified on the extracted array with the encoder acting. Until the array is drawn and the encoder exists, they are judged on the schematic with the testbench driving the flip-flops, and signoff/pending says so. The model rows (model_inl, sfdr) and the encoder rows are not measured yet and stand on signoff/pending. The configuration carries two planted circuit faults, a reference branch drawn at 3 unit widths (which must fail full_scale) and a driver output wired to the wrong gate line (which must fail fullscale_gates), and both are caught.
 
 ## Use
 
@@ -68,4 +89,17 @@ Python 3.11 with numpy and pytest, ngspice with the kit's OSDI models and GNU ma
 
 ## Run time
 
-CPU_TABLE
+One run of each testbench at the slow corner, timed with `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (the linearity run without mismatch), and the whole of `.ci/run` in a fresh clone on this 8-core machine:
+
+| Testbench | Runs in CI | CPU for one run at slow | CPU in CI |
+|---|---|---|---|
+| linearity (38 operating points, two 256-code DC sweeps, gradient probe) | 27 | 69 s | 31 min |
+| function (32 codes, 172 ns, whole circuit) | 3 | 197 s | 10 min |
+| fullscale (3 periods, whole circuit) | 3, and 6 more for the faults | 21 s | 3 min |
+| step (7 periods) | 3 | 52 s | 2.6 min |
+| glitch (7 periods) | 3 | 50 s | 2.5 min |
+| power (22 periods) | 1 | 157 s | 2.6 min |
+| startup (operating point and four 7.2 us power-ups) | 3 | 28 s | 1.4 min |
+| whole CI (`.ci/run`) | | | 42.6 min of CPU, 7.1 min of wall time |
+
+The total stays within the 30 minutes of wall time on 8 cores. On 2 cores it would take about 22 minutes. The function testbench is the longest single run because its 32 code changes each need short time steps through 408 driver transistors and 241 array devices.
