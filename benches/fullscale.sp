@@ -12,22 +12,9 @@ run
 meas tran outp_average avg i(vsensep) from=11.5n to=12.5n
 let current_ma = outp_average*1e3
 
-* gate pairs at their rails before the third falling edge
-let lo = 0.1*dvdd
-let hi = 0.9*dvdd
-let gate_faults = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
-  meas tran gp find v(xdut.gp$k) at=12.4n
-  meas tran gn find v(xdut.gn$k) at=12.4n
-  if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
-    let gate_faults = gate_faults + 1
-  end
-end
-if gate_faults gt 0
-  let current_ma = 0
-end
-echo gate_faults = $&gate_faults
+* gate pairs checked before the third falling edge
+let check_at = 12.4e-9
 echo current_ma = $&current_ma
-quit
 .endc
+.include benches/gate_pairs.spice
 .end

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 from fogs import gradient, linearity, sequence  # noqa: E402
 
 UNIT_WIDTH_UM = 3.88
-DRIVER_OHMS = 2000
+# pull-up resistance of each driver at typical, the larger of its two
+DRIVER_OHMS = {**{f"T{k}": 3790 for k in range(1, 16)}, "B3": 5630, "B2": 6810, "B1": 7580, "B0": 7900}
 LOAD_OHMS = 75
 SECOND_OUTPUT_VOLTS = 0.3
 SENSITIVITY_MV = 10.0
@@ -69,9 +70,9 @@ def deck_text(header, netlist, rowcol_levels, probe_sources):
         positive, negative = gate_names(element)
         condition = element_condition(element, rowcol_levels)
         lines.append(f"b{positive.lower()} {positive.lower()}_drive 0 v={{dvdd}}*(1-{condition})")
-        lines.append(f"r{positive.lower()} {positive.lower()}_drive {positive} {DRIVER_OHMS}")
+        lines.append(f"r{positive.lower()} {positive.lower()}_drive {positive} {DRIVER_OHMS[element]}")
         lines.append(f"b{negative.lower()} {negative.lower()}_drive 0 v={{dvdd}}*{condition}")
-        lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {DRIVER_OHMS}")
+        lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {DRIVER_OHMS[element]}")
 
     # each op opens a new plot, so the loops are written out
     lines += ["", ".control", "set num_threads=1", "op", "echo converged",

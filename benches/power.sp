@@ -2,7 +2,7 @@ FOGS power from both supplies, codes alternating 0 and 255
 .include benches/harness.spice
 .include benches/stimulus/power.spice
 
-.save i(va) i(vd)
+.save i(va) i(vd) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2) v(xdut.gp3) v(xdut.gn3) v(xdut.gp4) v(xdut.gn4) v(xdut.gp5) v(xdut.gn5) v(xdut.gp6) v(xdut.gn6) v(xdut.gp7) v(xdut.gn7) v(xdut.gp8) v(xdut.gn8) v(xdut.gp9) v(xdut.gn9) v(xdut.gp10) v(xdut.gn10) v(xdut.gp11) v(xdut.gn11) v(xdut.gp12) v(xdut.gn12) v(xdut.gp13) v(xdut.gn13) v(xdut.gp14) v(xdut.gn14) v(xdut.gp15) v(xdut.gn15) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb1) v(xdut.gnb1) v(xdut.gpb2) v(xdut.gnb2) v(xdut.gpb3) v(xdut.gnb3)
 .tran 50p {tstop} 0 100p
 
 .control
@@ -19,6 +19,9 @@ let total_mw = analog_mw + digital_mw
 echo analog_mw = $&analog_mw
 echo digital_mw = $&digital_mw
 echo total_mw = $&total_mw
-quit
+
+* gate pairs checked before the last falling edge
+let check_at = stop - 1e-9
 .endc
+.include benches/gate_pairs.spice
 .end

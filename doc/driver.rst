@@ -1,7 +1,7 @@
 fogs_driver
 ===========
 
-fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.15 and 0.21 DVDD and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the helper subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
+fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.15 and 0.21 DVDD and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
 
 Topology
 --------
@@ -119,7 +119,7 @@ The two unary values are the rising and the falling data edge. The gate-line row
 
 ::
 
-    python3 gen_tran.py tt 1.2 --step 2p --stop 19 --name final_tt --netlist /work/main/spice/fogs_driver.spice
+    python3 gen_tran.py tt 1.2 --step 2p --stop 19 --name final_tt --netlist spice/fogs_driver.spice
     ngspice -b final_tt.spice > final_tt.log
     python3 analyze.py final_tt 1.2
 
@@ -160,4 +160,4 @@ fast and hot                                      ff, 125 C, 1.32 V       107.6 
                                                                           crossing at most 0.203 DVDD
 ================================================  ======================  =====================================
 
-The data must therefore settle 0.2 ns before the falling edge at the slow corner, which leaves the encoder 2.3 ns after the rising edge. The commands were ``python3 gen_tran.py CORNER DVDD --tdata DELAY --step 10p --stop 19 --name NAME --netlist /work/main/spice/fogs_driver.spice``, then ngspice and analyze.py as above, with DELAY the data delay after the rising edge in ns (2.3, 2.35, 2.42 and 0.15 for the first four rows, 0.5 for the others) and the corners sscold and ffhot using the slow and fast model sections at the stated temperature.
+The data must therefore settle 0.2 ns before the falling edge at the slow corner, which leaves the encoder 2.3 ns after the rising edge. The commands were ``python3 gen_tran.py CORNER DVDD --tdata DELAY --step 10p --stop 19 --name NAME --netlist spice/fogs_driver.spice``, then ngspice and analyze.py as above, with DELAY the data delay after the rising edge in ns (2.3, 2.35, 2.42 and 0.15 for the first four rows, 0.5 for the others) and the corners sscold and ffhot using the slow and fast model sections at the stated temperature.

@@ -71,6 +71,8 @@ Every figure below comes from one run of `make test`, whose `signoff run signoff
 | element_self_check | linearity.element_check | 1e-4 | 1e-8 | 2e-5 | 3e-8 |
 | gradient_sensitivity | linearity.sensitivity_error_pct | 0.5 % | -0.03 | -0.02 | -0.04 |
 
+Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails (rows function_gates, fullscale_gates, step_gates, glitch_gates and power_gates, all 0).
+
 The rows inl, dnl, inl_gradient and settling are specified on the extracted array with the encoder acting. Until the array is drawn and the encoder exists, they are judged on the schematic with the testbench driving the flip-flops, and signoff/pending says so. The model rows (model_inl, sfdr) and the encoder rows are not measured yet and stand on signoff/pending. The configuration carries two planted circuit faults, a reference branch drawn at 3 unit widths (which must fail full_scale) and a driver output wired to the wrong gate line (which must fail fullscale_gates), and both are caught.
 
 ## Use
