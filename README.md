@@ -102,6 +102,6 @@ One run of each testbench at the slow corner, timed with `/usr/bin/time` around 
 | glitch (7 periods) | 3 | 50 s | 2.5 min |
 | power (22 periods) | 1 | 157 s | 2.6 min |
 | startup (operating point and four 7.2 us power-ups) | 3 | 28 s | 1.4 min |
-| whole CI (`.ci/run`) | | | 42.6 min of CPU, 7.1 min of wall time |
+| whole CI (`.ci/run`) | | | 42.3 min of CPU, 7.1 min of wall time |
 
 The total stays within the 30 minutes of wall time on 8 cores. On 2 cores it would take about 22 minutes. The function testbench is the longest single run because its 32 code changes each need short time steps through 408 driver transistors and 241 array devices.
