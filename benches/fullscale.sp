@@ -12,8 +12,10 @@ run
 meas tran outp_average avg i(vsensep) from=11.5n to=12.5n
 let current_ma = outp_average*1e3
 
-* gate pairs checked before the third falling edge
-let check_at = 12.4e-9
+* gate pairs checked before the second and third falling edges
+let check_at = vector(2)
+let check_at[0] = 7.4e-9
+let check_at[1] = 12.4e-9
 echo current_ma = $&current_ma
 .endc
 .include benches/gate_pairs.spice

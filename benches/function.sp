@@ -13,24 +13,16 @@ op
 run
 
 * differential current 0.5 ns before each falling edge
-let lo = 0.1*dvdd
-let hi = 0.9*dvdd
 let count = length(codes)
 let sample = vector(count)
-let gate_faults = 0
+let check_at = vector(count)
 let j = 0
 dowhile j lt count
   let at = (warmup + j + 1.5)*period - 0.5e-9
   meas tran outp find i(vsensep) at=$&at
   meas tran outn find i(vsensen) at=$&at
   let sample[j] = outp - outn
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
-    meas tran gp find v(xdut.gp$k) at=$&at
-    meas tran gn find v(xdut.gn$k) at=$&at
-    if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
-      let gate_faults = gate_faults + 1
-    end
-  end
+  let check_at[j] = at
   let j = j + 1
 end
 
@@ -54,13 +46,11 @@ let error_lsb = vecmax(error)
 if span lt 0.9*8e-3 | span gt 1.1*8e-3
   let error_lsb = 99
 end
-if gate_faults gt 0
-  let error_lsb = 99
-end
 let span_ma = span*1e3
 echo span_ma = $&span_ma
-echo gate_faults = $&gate_faults
 echo error_lsb = $&error_lsb
-quit
+
+* gate pairs checked at the same instants
 .endc
+.include benches/gate_pairs.spice
 .end

@@ -1,15 +1,20 @@
-* gate pairs within 10 % of their rails at check_at, after the testbench's own control block
+* gate pairs within 10 % of their rails at every instant of check_at, after the testbench's own control block
 
 .control
 let lo = 0.1*dvdd
 let hi = 0.9*dvdd
 let gate_faults = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
-  meas tran gp find v(xdut.gp$k) at=$&check_at
-  meas tran gn find v(xdut.gn$k) at=$&check_at
-  if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
-    let gate_faults = gate_faults + 1
+let instant = 0
+dowhile instant lt length(check_at)
+  let at = check_at[instant]
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 b0 b1 b2 b3
+    meas tran gp find v(xdut.gp$k) at=$&at
+    meas tran gn find v(xdut.gn$k) at=$&at
+    if not ((gp lt lo & gn gt hi) | (gp gt hi & gn lt lo))
+      let gate_faults = gate_faults + 1
+    end
   end
+  let instant = instant + 1
 end
 echo gate_faults = $&gate_faults
 quit

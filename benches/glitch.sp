@@ -51,8 +51,10 @@ echo rising_area_pvs = $&rising
 echo falling_area_pvs = $&falling
 echo area_pvs = $&worst
 
-* gate pairs checked before the falling step
-let check_at = edge_down - 0.5e-9
+* gate pairs checked before each transition
+let check_at = vector(2)
+let check_at[0] = edge_up - 0.5e-9
+let check_at[1] = edge_down - 0.5e-9
 .endc
 .include benches/gate_pairs.spice
 .end

@@ -20,8 +20,10 @@ echo analog_mw = $&analog_mw
 echo digital_mw = $&digital_mw
 echo total_mw = $&total_mw
 
-* gate pairs checked before the last falling edge
-let check_at = stop - 1e-9
+* gate pairs checked before the last two falling edges
+let check_at = vector(2)
+let check_at[0] = stop - 6e-9
+let check_at[1] = stop - 1e-9
 .endc
 .include benches/gate_pairs.spice
 .end

@@ -61,8 +61,10 @@ echo settling_up_ns = $&settle_up
 echo settling_down_ns = $&settle_down
 echo settling_ns = $&settling_ns
 
-* gate pairs checked before the falling step
-let check_at = edge_down - 0.5e-9
+* gate pairs checked before each step
+let check_at = vector(2)
+let check_at[0] = edge_up - 0.5e-9
+let check_at[1] = edge_down - 0.5e-9
 .endc
 .include benches/gate_pairs.spice
 .end

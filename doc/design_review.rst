@@ -28,7 +28,7 @@ Review of the plan
    * - R3
      - major
      - A DC operating point leaves a symmetric latch at its metastable point, so both switches of a pair half conduct and full scale reads about half.
-     - Every testbench with flip-flops is a transient from a converged operating point that clocks them twice before measuring. A failed explicit ``op`` voids the run, and a gate pair not within 10 % of its rails fails the figure.
+     - Every testbench with flip-flops is a transient from a converged operating point that clocks them twice before measuring. A failed explicit ``op`` voids the run, and a gate pair not within 10 % of its rails at a measuring instant fails the testbench's gate row (benches/gate_pairs.spice, shared by every clocked testbench).
      - Rows function_gates, fullscale_gates, step_gates, glitch_gates and power_gates, and the planted fault driver_output_swapped, which leaves one switch gate floating and must fail fullscale_gates. The static sweep holds no latches.
    * - R4
      - major
