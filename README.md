@@ -68,7 +68,7 @@ Every figure below comes from one run of `make test`, whose `signoff run signoff
 | startup_lv_device | startup.lv_max_v | 1.65 V | 1.19 | 1.07 | 1.31 |
 | source_margin | linearity.source_margin_v, Vsd above Vdsat | 0.2 V | 0.59 | 0.66 | 0.54 |
 | cascode_margin | linearity.cascode_margin_v, Vsd above Vdsat | 0.2 V | 1.32 | 0.78 | 1.80 |
-| element_self_check | linearity.element_check | 1e-4 | 1e-8 | 2e-5 | 3e-8 |
+| element_self_check | linearity.element_check | 1e-4 | 1e-8 | 8e-9 | 4e-8 |
 | gradient_sensitivity | linearity.sensitivity_error_pct | 0.5 % | -0.03 | -0.02 | -0.04 |
 
 Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails (rows function_gates, fullscale_gates, step_gates, glitch_gates and power_gates, all 0).
@@ -102,6 +102,6 @@ One run of each testbench at the slow corner, timed with `/usr/bin/time` around 
 | glitch (7 periods) | 3 | 50 s | 2.5 min |
 | power (22 periods) | 1 | 157 s | 2.6 min |
 | startup (operating point and four 7.2 us power-ups) | 3 | 28 s | 1.4 min |
-| whole CI (`.ci/run`) | | | 42.3 min of CPU, 7.1 min of wall time |
+| whole CI (`.ci/run`) | | | 36.8 min of CPU, 6.1 min of wall time |
 
-The total stays within the 30 minutes of wall time on 8 cores. On 2 cores it would take about 22 minutes. The function testbench is the longest single run because its 32 code changes each need short time steps through 408 driver transistors and 241 array devices.
+The total stays within the 30 minutes of wall time on 8 cores. On 2 cores it would take about 19 minutes. The function testbench is the longest single run because its 32 code changes each need short time steps through 408 driver transistors and 241 array devices.
