@@ -1,10 +1,3 @@
-"""Code and clock stimuli of the clocked testbenches, as PWL sources through 50 ohm.
-
-Until the encoder exists the testbench stands in for it: unary source k is on
-when the code's upper nibble is k or more, because the array's placement
-already carries the switching sequence, and the binary bits pass straight.
-"""
-
 import argparse
 from pathlib import Path
 
@@ -30,6 +23,8 @@ WARMUPS = {"fullscale": 0}
 PINS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
 
 
+# the testbench stands in for the encoder: the array's placement already carries
+# the switching sequence, so unary source k is on from upper nibble k
 def pin_levels(code):
     unary, binary = code >> 4, code & 15
     levels = {f"T{k}": int(unary >= k) for k in range(1, 16)}
@@ -75,7 +70,7 @@ def deck_text(name):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="write the code and clock stimuli of the clocked testbenches")
     parser.add_argument("--out", default=str(Path(__file__).parent / "stimulus"))
     arguments = parser.parse_args()
     folder = Path(arguments.out)

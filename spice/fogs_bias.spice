@@ -1,4 +1,4 @@
-* fogs_bias: wide-swing (sooch) cascode pmos current mirror, cascode gate from a diode sized with body effect
+* fogs_bias: wide-swing Sooch cascode mirror
 .subckt fogs_bias AVDD VSS IREF VBP VBC
 
 * reference branch
@@ -6,8 +6,8 @@
 xcs nref VBP AVDD AVDD sg13_hv_pmos w=12.37u l=1.27u ng=3
 * the array cascode scaled by 3.1875, drain on VBP (sooch connection)
 xcc VBP VBC nref AVDD sg13_hv_pmos w=12.37u l=0.5u ng=3
-* iref leaves through this diode rather than from VBP itself, because two ports cannot share a net.
-* while the cascode is off it holds VBP a gate drop above the pin; wide so the pin stays at 0.75 V or more
+* iref leaves through a diode because two ports cannot share VBP
+* wide, so the pin stays at 0.75 V or more
 xls VBP VBP IREF VSS sg13_hv_nmos w=40u l=1u ng=4
 
 * uncascoded copy of iref

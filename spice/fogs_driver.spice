@@ -1,6 +1,4 @@
-* fogs_driver
-* master-slave latch pairs on the falling clock edge, low-crossing drivers
-* with a fast pull-down and a slow pull-up on every switch gate
+* fogs_driver: falling-edge flip-flops and low-crossing gate drivers
 
 .subckt fogs_driver_element DVDD VSS CK CKN D GP GN wpd=2.2u wpu=0.5u
 
@@ -65,8 +63,7 @@ XU14 DVDD VSS CK CKN T14 GP14 GN14 fogs_driver_element
 XU15 DVDD VSS CK CKN T15 GP15 GN15 fogs_driver_element
 
 * binary elements
-* every gate line also carries the 10 fF wire load of fogs_core, so these drivers shrink much
-* less than their switches. the sizes keep each binary crossing within 6 ps of the unary one.
+* sized with the 10 fF gate-line load of fogs_core, so each crossing stays within 6 ps of the unary one
 XB3  DVDD VSS CK CKN B3  GPB3 GNB3 fogs_driver_element wpd=1.3u wpu=0.32u
 XB2  DVDD VSS CK CKN B2  GPB2 GNB2 fogs_driver_element wpd=1u wpu=0.25u
 XB1  DVDD VSS CK CKN B1  GPB1 GNB1 fogs_driver_element wpd=0.85u wpu=0.21u
