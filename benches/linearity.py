@@ -1,11 +1,4 @@
-"""Static linearity of bias, array and switches in one ngspice session.
-
-Runs from the project root as a signoff command bench. One circuit instance,
-so one mismatch draw, gives the element currents at two output voltages, the
-256-code DC sweep in the optimized order and, without mismatch, the sweep in
-row-column order. The threshold gradient is applied to a copy of the netlist.
-"""
-
+import argparse
 import os
 import re
 import subprocess
@@ -15,17 +8,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fogs import gradient, linearity, sequence  # noqa: E402
+from fogs import driver, gradient, linearity, positions, sequence  # noqa: E402
 
-UNIT_WIDTH_UM = 3.88
-# pull-up resistance of each driver at typical, the larger of its two
-DRIVER_OHMS = {**{f"T{k}": 3790 for k in range(1, 16)}, "B3": 5630, "B2": 6810, "B1": 7580, "B0": 7900}
+SPICE = ROOT / "spice"
+LAYOUT = ROOT / "build/layout/fogs_array.gds"
 LOAD_OHMS = 75
 SECOND_OUTPUT_VOLTS = 0.3
 SENSITIVITY_MV = 10.0
 SENSITIVITY_TOLERANCE = 0.005
 SELF_CHECK = 1e-4
 PROBE_ELEMENT = 1
+MARGIN_NODE = "q01pp"
+MARGIN_LINE = "IU1"
 
 ELEMENTS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
 
@@ -56,48 +50,66 @@ def gate_names(element):
     return f"GP{suffix}", f"GN{suffix}"
 
 
-def deck_text(header, netlist, rowcol_levels, probe_sources):
+def device_vector(instance, parameter):
+    if not instance.lower().startswith("x"):
+        raise BenchError(f"{instance} is not a subcircuit instance of sg13_hv_pmos, so its {parameter} cannot be probed")
+    return f"@n.xarray.{instance}.nsg13_hv_pmos[{parameter}]"
+
+
+def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=True):
+    """The deck of one session: operating point, element currents if asked, both sweeps and the 10 mV probe.
+
+    probe holds (instance, gate source, volts) of every source finger of the
+    probed element, and margins the source and cascode instance of one unit.
+    """
     unary = " ".join(f"IU{k}" for k in range(1, 16)) + " IB0 IB1 IB2 IB3"
     gp = " ".join(gate_names(element)[0] for element in ELEMENTS)
     gn = " ".join(gate_names(element)[1] for element in ELEMENTS)
-    lines = ["linearity of bias, array and switches", f".include {header}", f".include {netlist}", ".option reltol=1e-6",
-             "", "xbias AVDD 0 IREF VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
-             f"xswitch {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
-             "va AVDD 0 {vdd}", "iref IREF 0 50u", "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
-             f"vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}", "voffp offp 0 0",
-             f"vsensen IOUTN loadn 0", f"rloadn loadn offn {LOAD_OHMS}", "voffn offn 0 0", ""]
+    lines = ["linearity of bias, array and switches", f".include {header}"]
+    lines += [f".include {path}" for path in includes]
+    lines += [".option reltol=1e-6",
+              "", "xbias AVDD 0 IREF VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
+              f"xswitch {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
+              "va AVDD 0 {vdd}", "iref IREF 0 50u", "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
+              "vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}", "voffp offp 0 0",
+              "vsensen IOUTN loadn 0", f"rloadn loadn offn {LOAD_OHMS}", "voffn offn 0 0", ""]
+
+    # a gate draws no current, so the larger of each driver's two resistances serves both lines
     for element in ELEMENTS:
         positive, negative = gate_names(element)
         condition = element_condition(element, rowcol_levels)
+        ohms = driver.pull_up_ohms(element)
         lines.append(f"b{positive.lower()} {positive.lower()}_drive 0 v={{dvdd}}*(1-{condition})")
-        lines.append(f"r{positive.lower()} {positive.lower()}_drive {positive} {DRIVER_OHMS[element]}")
+        lines.append(f"r{positive.lower()} {positive.lower()}_drive {positive} {ohms}")
         lines.append(f"b{negative.lower()} {negative.lower()}_drive 0 v={{dvdd}}*{condition}")
-        lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {DRIVER_OHMS[element]}")
+        lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {ohms}")
 
     # each op opens a new plot, so the loops are written out
-    lines += ["", ".control", "set num_threads=1", "op", "echo converged",
-              "let source_margin = v(avdd) - v(xarray.q01pp) - @n.xarray.xcs01pp.nsg13_hv_pmos[vdss]",
-              "let cascode_margin = v(xarray.q01pp) - v(iu1) - @n.xarray.xcc01pp.nsg13_hv_pmos[vdss]",
-              "print source_margin cascode_margin"]
-    for offset in (0, SECOND_OUTPUT_VOLTS):
-        lines.append(f"alter voffp dc={offset}")
-        for index in range(1, len(ELEMENTS) + 1):
-            lines += [f"alter vsolo dc={index}", "op", "let difference = i(vsensep) - i(vsensen)", "let positive = i(vsensep)",
-                      f"echo element {index} {offset}", "print difference positive"]
-    lines += ["alter voffp dc=0", "alter vsolo dc=0"]
+    lines += ["", ".control", "set num_threads=1", "op", "echo converged"]
+    if margins:
+        source, cascode = margins
+        lines += [f"let source_margin = v(avdd) - v(xarray.{MARGIN_NODE}) - {device_vector(source, 'vdss')}",
+                  f"let cascode_margin = v(xarray.{MARGIN_NODE}) - v({MARGIN_LINE.lower()}) - {device_vector(cascode, 'vdss')}",
+                  "print source_margin cascode_margin"]
+    if elements:
+        for offset in (0, SECOND_OUTPUT_VOLTS):
+            lines.append(f"alter voffp dc={offset}")
+            for index in range(1, len(ELEMENTS) + 1):
+                lines += [f"alter vsolo dc={index}", "op", "let difference = i(vsensep) - i(vsensen)",
+                          "let positive = i(vsensep)", f"echo element {index} {offset}", "print difference positive"]
+        lines += ["alter voffp dc=0", "alter vsolo dc=0"]
     lines += ["dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)", "wrdata sweep_optimized.txt difference",
               "alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
               "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
 
-    # 10 mV more on every quarter-cell of one unary source
+    # 10 mV more on every source finger of one unary source
     lines.append(f"alter vsolo dc={PROBE_ELEMENT}")
     lines += ["op", "let positive = i(vsensep)", "echo probe before", "print positive"]
-    devices = [f"@n.xarray.{name[len('vdvt_'):]}.nsg13_hv_pmos" for name, _ in probe_sources]
-    lines.append("let conductance = " + " + ".join(f"{device}[gm]" for device in devices))
-    lines.append("let current = " + " + ".join(f"{device}[ids]" for device in devices))
+    lines.append("let conductance = " + " + ".join(device_vector(instance, "gm") for instance, _, _ in probe))
+    lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
     lines += [f"let expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "echo probe expected", "print expected"]
-    for name, volts in probe_sources:
-        lines.append(f"alter v.xarray.{name} dc={volts + SENSITIVITY_MV / 1000:.9g}")
+    for _, source, volts in probe:
+        lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
     lines += ["op", "let positive = i(vsensep)", "echo probe after", "print positive"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -140,46 +152,126 @@ def parse_probe(log):
     return float(found["before"]), float(found["after"]), float(found["expected"])
 
 
-def main():
+def array_origin(netlist_text, cell="fogs_array"):
+    """schematic or extracted, from the comment that signoff writes above the cell's subcircuit."""
+    lines = [line.strip() for line in netlist_text.splitlines()]
+    for number, line in enumerate(lines):
+        if line.lower().split()[:2] != [".subckt", cell.lower()]:
+            continue
+        above = ""
+        for earlier in reversed(lines[:number]):
+            if earlier and not earlier.lower().startswith(".global"):
+                above = earlier
+                break
+        if re.fullmatch(rf"\*\s*{cell},\s+extracted\b.*", above, re.I):
+            return "extracted"
+        if re.fullmatch(rf"\*\s*{cell}", above, re.I):
+            return "schematic"
+        raise BenchError(f"cannot tell whether {cell} is its schematic or an extraction from the line above it: '{above}'")
+    raise BenchError(f"no subcircuit {cell} in the netlist")
+
+
+def placed_table(origin):
+    """The sources with their positions, from the layout when the array is extracted, and a line that says which."""
+    table = positions.source_table()
+    if origin == "schematic":
+        return table, "array netlist: schematic, source positions from fogs/sequence_table.csv"
+    shown = LAYOUT.relative_to(ROOT) if LAYOUT.is_relative_to(ROOT) else LAYOUT
+    try:
+        found = positions.read(LAYOUT, [device.net for device in table])
+    except positions.PositionError as problem:
+        raise BenchError(f"source positions from {shown}: {problem}") from None
+    net, offset = positions.offsets(found, table)[0]
+    return positions.placed(table, found), (
+        f"array netlist: extracted, source positions from {shown}, "
+        f"largest offset from the sequence table {offset:.4f} at {net}")
+
+
+def margin_devices(netlist_text):
+    """The first source finger and cascode of one unit of T1, chosen by their terminals."""
+    source = gradient.find(netlist_text, "VBP", "AVDD", MARGIN_NODE)
+    cascode = gradient.find(netlist_text, "VBC", MARGIN_NODE, MARGIN_LINE)
+    if not source:
+        raise BenchError(f"no source with its gate on VBP between AVDD and {MARGIN_NODE}")
+    if not cascode:
+        raise BenchError(f"no cascode with its gate on VBC between {MARGIN_NODE} and {MARGIN_LINE}")
+    return source[0], cascode[0]
+
+
+def probe_fingers(table, shifts):
+    """(instance, gate source, volts) of every source finger of the probed element."""
+    nets = {device.net.lower() for device in table if device.element == f"T{PROBE_ELEMENT}"}
+    if len(nets) != 4:
+        raise BenchError(f"{len(nets)} quarter-cells of unary source {PROBE_ELEMENT} in the table, not 4")
+    return [(instance, source, shift.dvt_mv / 1000) for shift in shifts if shift.net.lower() in nets
+            for instance, source in zip(shift.instances, shift.sources)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--array", action="store_true",
+                        help="the drawn array's testbench: both sweeps and the probe, fogs_bias and fogs_switch from spice/")
+    arguments = parser.parse_args(argv)
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     mismatch = bool(os.environ.get("SIGNOFF_SEED"))
-    # the active-grid dummy has its gate at AVDD, so it takes no shift
-    table = [device for device in sequence.load_table(ROOT / "fogs/sequence_table.csv") if device.element != "D"]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if arguments.array and mismatch:
+        raise BenchError("the array testbench measures the gradient alone and runs without mismatch")
 
-    # gradient on a copy of the netlist
-    text, shifts = gradient.apply_with_report(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), table,
-                                              sequence.threshold_shift_mv, unit_width_um=UNIT_WIDTH_UM)
+    origin = array_origin(netlist)
+    table, note = placed_table(origin)
+    print(note)
+
+    # gradient on a copy of the netlist, widths held to the schematic's unit
+    width = gradient.unit_width_um((SPICE / "fogs_array.spice").read_text(), table)
+    text, shifts = gradient.apply_with_report(netlist, table, sequence.threshold_shift_mv, unit_width_um=width)
     (folder / "gradient.spice").write_text(text)
     (folder / "gradient.txt").write_text("\n".join(gradient.report_lines(shifts)) + "\n")
-    probe_net = f"q{PROBE_ELEMENT:02d}"
-    probe_sources = [(f"vdvt_{instance}".lower(), shift.dvt_mv / 1000)
-                     for shift in shifts if shift.net.lower().startswith(probe_net) for instance in shift.instances]
-    if len(probe_sources) != 4:
-        raise BenchError(f"{len(probe_sources)} gradient sources on unary source {PROBE_ELEMENT}, not 4")
+    probe = probe_fingers(table, shifts)
+    print(f"probe devices: {' '.join('xarray.' + instance for instance, _, _ in probe)}")
+
+    margins = None
+    includes = [folder / "gradient.spice"]
+    if arguments.array:
+        includes = [SPICE / "fogs_bias.spice", SPICE / "fogs_switch.spice"] + includes
+    else:
+        margins = margin_devices(netlist)
+        print(f"source margin device: xarray.{margins[0]}, gate on VBP, diffusions on AVDD and {MARGIN_NODE}")
+        print(f"cascode margin device: xarray.{margins[1]}, gate on VBC, diffusions on {MARGIN_NODE} and {MARGIN_LINE}")
 
     levels = {element: level for level, element in sequence.rowcol_permutation(4).items()}
-    log = run_ngspice(folder, deck_text(header, folder / "gradient.spice", levels, probe_sources))
+    deck = deck_text(header, includes, levels, probe, margins=margins, elements=not arguments.array)
+    log = run_ngspice(folder, deck)
 
-    # sweeps and element currents
+    # sweeps
     codes, optimized = linearity.read_sweep(folder / "sweep_optimized.txt")
     inl, dnl = linearity.inl_dnl(codes, optimized, count=256)
-    elements = parse_elements(log)
-    check = same_draw_error(elements, dict(zip(codes, optimized)))
+    rowcol_inl = None
+    if not mismatch:
+        rowcol_codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
+        rowcol_inl, _ = linearity.inl_dnl(rowcol_codes, rowcol, count=256)
     before, after, expected = parse_probe(log)
     sensitivity = (before - after) / before
 
+    if arguments.array:
+        print(f"inl_gradient_lsb = {max(abs(value) for value in inl):.6g}")
+        print(f"inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
+        print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
+        _print_sensitivity(sensitivity, expected)
+        _check_sensitivity(sensitivity, expected)
+        return
+
+    elements = parse_elements(log)
+    check = same_draw_error(elements, dict(zip(codes, optimized)))
     print(f"inl_lsb = {max(abs(value) for value in inl):.6g}")
     print(f"dnl_lsb = {max(abs(value) for value in dnl):.6g}")
-    if not mismatch:
-        codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
-        rowcol_inl, _ = linearity.inl_dnl(codes, rowcol, count=256)
+    if rowcol_inl is not None:
         print(f"inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
     print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
     print(f"element_check = {check:.3g}")
-    print(f"sensitivity_10mv_pct = {sensitivity * 100:.4g}")
-    print(f"sensitivity_expected_pct = {expected * 100:.4g}")
-    print(f"sensitivity_error_pct = {(sensitivity - expected) * 100:.4g}")
+    _print_sensitivity(sensitivity, expected)
     source_margin, cascode_margin = parse_margins(log)
     print(f"source_margin_v = {source_margin:.4g}")
     print(f"cascode_margin_v = {cascode_margin:.4g}")
@@ -188,6 +280,16 @@ def main():
 
     if check > SELF_CHECK:
         raise BenchError(f"element currents measured alone and in the sweep differ by {check:.3g} of themselves")
+    _check_sensitivity(sensitivity, expected)
+
+
+def _print_sensitivity(sensitivity, expected):
+    print(f"sensitivity_10mv_pct = {sensitivity * 100:.4g}")
+    print(f"sensitivity_expected_pct = {expected * 100:.4g}")
+    print(f"sensitivity_error_pct = {(sensitivity - expected) * 100:.4g}")
+
+
+def _check_sensitivity(sensitivity, expected):
     if abs(sensitivity - expected) > SENSITIVITY_TOLERANCE:
         raise BenchError(f"10 mV on one source moved it by {sensitivity * 100:.3g} %, "
                          f"not the {expected * 100:.3g} % of its gm/Id within 0.5 %")
@@ -226,5 +328,5 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, ValueError) as error:
-        print(f"linearity bench failed: {error}", file=sys.stderr)
+        print(f"{Path(__file__).name} failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -15,6 +15,7 @@ class NetShift:
     dvt_mv: float
     width_um: float = 0.0
     instances: list = field(default_factory=list)
+    sources: list = field(default_factory=list)
 
 
 @dataclass
@@ -106,6 +107,61 @@ def _node_name(instance, taken):
     return candidate
 
 
+def _devices(netlist_text, subckt):
+    """Physical lines and the (statement, name, nodes, parameters, tokens) of every sg13_hv_pmos in the subcircuit."""
+    lines = netlist_text.splitlines()
+    found = []
+    for statement in _subckt_body(statements(lines), subckt):
+        device = _device(statement)
+        if device is not None:
+            found.append((statement, *device))
+    return lines, found
+
+
+def _other_diffusion(nodes, net):
+    """The diffusion opposite the one on net, in either drain-source order, or None."""
+    drain, source = nodes[0].lower(), nodes[2].lower()
+    if drain == net.lower():
+        return source
+    if source == net.lower():
+        return drain
+    return None
+
+
+def find(netlist_text, gate_net, first, second, subckt="fogs_array"):
+    """Instances with the gate on gate_net and the diffusions on first and second, in netlist order."""
+    _, devices = _devices(netlist_text, subckt)
+    return [name for _, name, nodes, _, _ in devices
+            if nodes[1].lower() == gate_net.lower() and _other_diffusion(nodes, first) == second.lower()]
+
+
+def unit_width_um(netlist_text, table, gate_net="VBP", supply_net="AVDD", subckt="fogs_array"):
+    """Source width of one unit, which must be the same for every table net."""
+    _, devices = _devices(netlist_text, subckt)
+    totals = {}
+    for _, name, nodes, parameters, _ in devices:
+        net = _other_diffusion(nodes, supply_net)
+        if nodes[1].lower() == gate_net.lower() and net is not None:
+            totals[net] = totals.get(net, 0.0) + _width_um(name, parameters)
+
+    widths = {}
+    for device in table:
+        if device.net.lower() not in totals:
+            raise ValueError(f"no current-source device found for table net {device.net}")
+        widths[device.net] = totals[device.net.lower()] / device.units
+    first, width = next(iter(widths.items()))
+    for net, other in widths.items():
+        if abs(other - width) > 1e-6 * width:
+            raise ValueError(f"table net {net}: {other:.6g} um a unit, but {width:.6g} um on {first}")
+    return width
+
+
+def _width_um(instance, parameters):
+    if "w" not in parameters:
+        raise ValueError(f"{instance}: no width given")
+    return spice_number(parameters["w"]) * spice_number(parameters.get("m", "1")) * 1e6
+
+
 def apply_with_report(
     netlist_text, table, dvt_mv, gate_net="VBP", supply_net="AVDD", unit_width_um=None, subckt="fogs_array"
 ):
@@ -119,37 +175,28 @@ def apply_with_report(
     gate = gate_net.lower()
     supply = supply_net.lower()
 
-    lines = netlist_text.splitlines()
+    lines, devices = _devices(netlist_text, subckt)
     replacements = {}
     taken = set()
 
-    for statement in _subckt_body(statements(lines), subckt):
-        device = _device(statement)
-        if device is None:
-            continue
-        instance, (drain, gate_node, source, _), parameters, tokens = device
+    for statement, instance, nodes, parameters, tokens in devices:
+        gate_node = nodes[1]
         if gate_node.lower() != gate:
             continue
-
-        diffusions = [drain.lower(), source.lower()]
-        if supply not in diffusions:
-            continue
-        other = diffusions[1] if diffusions[0] == supply else diffusions[0]
-        if other == supply:
+        other = _other_diffusion(nodes, supply)
+        if other is None or other == supply:
             continue
         if other not in shifts:
             raise ValueError(f"{instance}: gate on {gate_net} and diffusion on {supply_net}, but {other} is not a table net")
 
-        if "w" not in parameters:
-            raise ValueError(f"{instance}: no width given")
-        width_um = spice_number(parameters["w"]) * spice_number(parameters.get("m", "1")) * 1e6
         shift = shifts[other]
-        shift.width_um += width_um
+        shift.width_um += _width_um(instance, parameters)
         shift.instances.append(instance)
 
         # the gate sits dVT above VBP, which the PMOS sees as a larger |VT|
         node = _node_name(instance, taken)
         tokens[2] = node
+        shift.sources.append(f"v{node}")
         source_line = f"v{node} {node} {gate_node} {shift.dvt_mv / 1000.0:.9g}"
         replacements[statement.lines[0]] = [" ".join(tokens), source_line]
         for number in statement.lines[1:]:

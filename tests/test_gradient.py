@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from fogs.gradient import apply, apply_with_report, spice_number
+from fogs.gradient import apply, apply_with_report, find, spice_number, unit_width_um
 from fogs.sequence import Device, devices, load_table, threshold_shift_mv
 
 CASES = Path(__file__).parent / "cases"
@@ -104,6 +104,7 @@ def test_split_fingers_each_get_the_shift():
     first = report[0]
     assert first.net == "q07pp"
     assert first.instances == ["M1", "M2", "M3", "M4"]
+    assert first.sources == ["vdvt_M1", "vdvt_M2", "vdvt_M3", "vdvt_M4"]
     assert first.width_um == pytest.approx(16.0, rel=1e-12)
     assert len(added) == 7
 
@@ -156,3 +157,25 @@ def test_whole_table_on_a_planned_array():
     text, report = apply_with_report("\n".join(lines) + "\n", str(table_path), threshold_shift_mv, unit_width_um=4.0)
     assert len(sources(text)) == len(devices(4)) == 76
     assert [shift.net for shift in report] == [device.net for device in table]
+
+
+def test_unit_width_of_the_schematic():
+    root = Path(__file__).parent.parent
+    table = [device for device in load_table(root / "fogs/sequence_table.csv") if device.element != "D"]
+    assert unit_width_um((root / "spice/fogs_array.spice").read_text(), table) == pytest.approx(3.88, rel=1e-9)
+    assert unit_width_um(case("fingers"), TABLE[:1]) == pytest.approx(4.0, rel=1e-9)
+
+
+def test_unequal_or_missing_unit_width_is_refused():
+    with pytest.raises(ValueError, match="table net q14mm: 3 um a unit, but 4 um on q07pp"):
+        unit_width_um(case("width"), TABLE)
+    with pytest.raises(ValueError, match="no current-source device found for table net q07mp"):
+        unit_width_um(case("missing"), TABLE)
+
+
+def test_devices_found_by_terminals_in_either_order():
+    assert find(case("fingers"), "VBP", "AVDD", "q07pp") == ["M1", "M2", "M3", "M4"]
+    assert find(case("swapped"), "vbc", "q07pp", "iu7") == ["M$2"]
+    assert find(case("swapped"), "VBP", "AVDD", "Q14MM") == ["M$5"]
+    assert find(case("planned"), "VBC", "q07pp", "IU14") == []
+    assert find(case("planned"), "VBP", "AVDD", "q07pp") == ["xcs07pp"]
