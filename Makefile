@@ -22,6 +22,18 @@ sequence:
 	$(PYTHON) -m fogs.sequence --bits 4
 	$(PYTHON) -m fogs.sequence --bits 6
 
+# drawn array, with a python that imports klayout.db
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: layout array-plot
+
+layout:
+	$(LAYOUT_PYTHON) layout/fogs_array.py
+	$(LAYOUT_PYTHON) -m fogs.positions build/layout/fogs_array.gds
+
+array-plot: layout
+	$(LAYOUT_PYTHON) layout/plot_array.py build/layout/fogs_array.gds doc/plots/fogs_array.png
+
 # committed generated files must equal a fresh build
 generated:
 	rm -rf build/generated
@@ -38,4 +50,14 @@ signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: generated pytest signoff
+test: generated layout pytest signoff
+
+# long mismatch run, by hand only. signoff sim exits 1 while the model rows are pending, so
+# its status is ignored and the summary fails instead on a seed without a value or over a limit.
+MONTECARLO = $(SIGNOFF) sim $(CONFIG) linearity --corner typical,slow --samples 64 -j 3 --out build/montecarlo
+
+.PHONY: montecarlo
+montecarlo:
+	-$(MONTECARLO)
+	$(PYTHON) benches/montecarlo.py build/montecarlo --corners typical,slow --samples 64 \
+		--command "$(MONTECARLO)" --write doc/montecarlo.inc

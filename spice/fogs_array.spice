@@ -196,96 +196,141 @@ xccb0mp IB0 VBC b0mp AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsdpm AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
 xccdpm AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 
-* dummy ring, gates at AVDD
+* dummy ring, every terminal on AVDD
 xcsr0000 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0000 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0001 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0001 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0002 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0002 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0003 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0003 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0004 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0004 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0005 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0005 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0006 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0006 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0007 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0007 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0008 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0008 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0009 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0009 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0010 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0010 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0011 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0011 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0012 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0012 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0013 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0013 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0014 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0014 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0015 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0015 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0016 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0016 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0017 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0017 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0100 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0100 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0117 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0117 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0200 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0200 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0217 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0217 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0300 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0300 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0317 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0317 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0400 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0400 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0417 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0417 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0500 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0500 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0517 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0517 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0600 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0600 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0617 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0617 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0700 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0700 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0717 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0717 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0800 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0800 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0817 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0817 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0900 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0900 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr0917 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr0917 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1000 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1000 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1017 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1017 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1100 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1100 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1117 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1117 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1200 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1200 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1217 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1217 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1300 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1300 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1317 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1317 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1400 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1400 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1417 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1417 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1500 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1500 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1517 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1517 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1600 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1600 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1617 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1617 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1700 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1700 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1701 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1701 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1702 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1702 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1703 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1703 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1704 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1704 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1705 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1705 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1706 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1706 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1707 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1707 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1708 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1708 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1709 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1709 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1710 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1710 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1711 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1711 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1712 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1712 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1713 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1713 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1714 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1714 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1715 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1715 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1716 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
+xccr1716 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 xcsr1717 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=1.27u
-
-* wire loads
-xwvbp VBP AVDD cparasitic c=120f
-xwvbc VBC AVDD cparasitic c=120f
-xwiu1 IU1 AVDD cparasitic c=40f
-xwiu2 IU2 AVDD cparasitic c=40f
-xwiu3 IU3 AVDD cparasitic c=40f
-xwiu4 IU4 AVDD cparasitic c=40f
-xwiu5 IU5 AVDD cparasitic c=40f
-xwiu6 IU6 AVDD cparasitic c=40f
-xwiu7 IU7 AVDD cparasitic c=40f
-xwiu8 IU8 AVDD cparasitic c=40f
-xwiu9 IU9 AVDD cparasitic c=40f
-xwiu10 IU10 AVDD cparasitic c=40f
-xwiu11 IU11 AVDD cparasitic c=40f
-xwiu12 IU12 AVDD cparasitic c=40f
-xwiu13 IU13 AVDD cparasitic c=40f
-xwiu14 IU14 AVDD cparasitic c=40f
-xwiu15 IU15 AVDD cparasitic c=40f
-xwib0 IB0 AVDD cparasitic c=40f
-xwib1 IB1 AVDD cparasitic c=40f
-xwib2 IB2 AVDD cparasitic c=40f
-xwib3 IB3 AVDD cparasitic c=40f
+xccr1717 AVDD AVDD AVDD AVDD sg13_hv_pmos w=3.88u l=0.5u
 .ends fogs_array
