@@ -56,7 +56,7 @@ def device_vector(instance, parameter):
     return f"@n.xarray.{instance}.nsg13_hv_pmos[{parameter}]"
 
 
-def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=True):
+def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=True, rowcol=True):
     """The deck of one session: operating point, element currents if asked, both sweeps and the 10 mV probe.
 
     probe holds (instance, gate source, volts) of every source finger of the
@@ -98,9 +98,12 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
                 lines += [f"alter vsolo dc={index}", "op", "let difference = i(vsensep) - i(vsensen)",
                           "let positive = i(vsensep)", f"echo element {index} {offset}", "print difference positive"]
         lines += ["alter voffp dc=0", "alter vsolo dc=0"]
-    lines += ["dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)", "wrdata sweep_optimized.txt difference",
-              "alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
-              "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
+    lines += ["dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)", "wrdata sweep_optimized.txt difference"]
+
+    # row-column order, printed only without mismatch
+    if rowcol:
+        lines += ["alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
+                  "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
 
     # 10 mV more on every source finger of one unary source
     lines.append(f"alter vsolo dc={PROBE_ELEMENT}")
@@ -242,7 +245,7 @@ def main(argv=None):
         print(f"cascode margin device: xarray.{margins[1]}, gate on VBC, diffusions on {MARGIN_NODE} and {MARGIN_LINE}")
 
     levels = {element: level for level, element in sequence.rowcol_permutation(4).items()}
-    deck = deck_text(header, includes, levels, probe, margins=margins, elements=not arguments.array)
+    deck = deck_text(header, includes, levels, probe, margins=margins, elements=not arguments.array, rowcol=not mismatch)
     log = run_ngspice(folder, deck)
 
     # sweeps

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, and again by a second reading of the plan. Each entry below is a failing case that the review showed, with its severity, the fix or the reason for none, and the test or run of this project that covers it. "Not built yet" means that the part that would carry the test does not exist, and the case stands on signoff/pending.
+The plan was reviewed against the specification before design work started, again by a second reading of the plan, and once more when the layout, encoder and model were added to it. Each entry below is a failing case that the review showed, with its severity, the fix or the reason for none, and the test or run of this project that covers it. "Not built yet" means that the part that would carry the test does not exist, and the case stands on signoff/pending.
 
 Review of the plan
 ------------------
@@ -38,13 +38,13 @@ Review of the plan
    * - R5
      - major
      - The locked configuration is of kind models and judges no layout, so extracted rows would run on an array that no LVS matched.
-     - The drawn array gets its own configuration of kind analog.
-     - Not built yet. The extracted rows run on the schematic and say so, and the array layout stands on signoff/pending.
+     - The drawn array has its own configuration of kind analog, signoff/fogs_array.toml, where DRC, LVS and capacitance extraction are judged with the row array_inl_gradient on the extracted array. signoff/fogs.toml gives fogs_array its layout, so every testbench there simulates the extracted array.
+     - ``signoff run signoff/fogs_array.toml`` (DRC zero, LVS match, array_inl_gradient) and the planted fault array_drain_slip, which fails both LVS and array_inl_gradient.
    * - R6
      - major
      - A gradient source found by the drain net shifts only part of a split source, and with resistive extraction the net names vanish and the gradient silently disappears.
      - fogs/gradient.py selects sg13_hv_pmos devices by gate on VBP and diffusions on AVDD and a quarter-cell net in either order, checks the summed widths, and the testbench checks that 10 mV on the four quarter-cells of one source moves it by the change that their own gm/Id predicts, within 0.5 % (3.3 % at typical, 2.7 % at slow).
-     - tests/test_gradient.py (swapped terminals, split fingers, missing net, wrong width) and row gradient_sensitivity. The extracted array is not built yet.
+     - tests/test_gradient.py (swapped terminals, split fingers, missing net, wrong width) and row gradient_sensitivity, which runs on the extracted array with its four-finger sources split into single fingers.
    * - R7
      - major
      - With VBC held at AVDD by its decoupling and a cascoded copy branch, the bias loop stays dead at power-up.
@@ -74,7 +74,7 @@ Review of the plan
      - minor
      - At fast process, hot and low supply the lv threshold nears the 0.31 V full-scale output and the switches leave saturation.
      - Minimum-length switches, and the crossing is run before the corners close.
-     - Not built yet (the crossing run belongs to the corner work).
+     - The crossing runs recorded in doc/corners.rst, with the full-scale output voltage against the on switch's threshold printed by the fullscale testbench.
 
 Second reading of the plan
 --------------------------
@@ -97,4 +97,37 @@ Second reading of the plan
      - major
      - The gradient follows net names, which carry no position, so an array drawn in the wrong order but labelled correctly still shows the optimized figure.
      - The extracted-array testbench must take each source's position from its drawn device in the layout database, matched to its extracted net, and fail when a source has no position.
-     - Not built yet (array layout). On the schematic the positions come from fogs/sequence_table.csv, which is what the layout must follow.
+     - fogs/positions.py reads every quarter-cell and binary node's label from the GDS, refuses a missing label or one that is not over a source finger of its net, and gives the gate centroid of the net's fingers. tests/test_positions.py, and the array and linearity testbenches, which print where their positions came from. ``make layout`` checks the positions read back against fogs/sequence_table.csv.
+
+Review of the layout, encoder and model plans
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - major
+     - A quadrant drawn as a translated copy of another leaves only a quarter of each source displaced and moves the gradient INL by 0.03 to 0.11 LSB, so as a planted layout fault it can never fail the 0.2 LSB row.
+     - The planted layout fault is a wiring slip in layout/fogs_array.py that drains one quarter-cell of unary source 7 (q07mp) onto the line of source 8, so T7 carries 12 units and T8 20. The translated quadrant is a test of the position reader.
+     - Fault array_drain_slip of signoff/fogs_array.toml, built by ``make layout`` in the fault's copy, fails array_inl_gradient (4.0 LSB at every corner) and LVS. tests/test_positions.py reads a translated quadrant back as drawn.
+   * - D2
+     - major
+     - A unit missing from the 8 LSB source only brings the model's SFDR to about 55 dBc, and once the array is drawn a patch to its schematic no longer reaches any simulation.
+     - The model fault goes into a block that stays schematic and must fail 50 dBc, such as both switches of the 8 LSB pair drained onto IOUTP in fogs_switch.
+     - Not built yet (model). The rule stands in the pending row model_fault.
+   * - D3
+     - major
+     - A rising-edge output delay of 0.2 ns lets the flow accept encoder paths up to 4.8 ns, while the driver's master latch closes 2.3 ns after the rise at the slow corner.
+     - The encoder's outputs are constrained to the falling edge of CLK (set_output_delay 0.2 -clock_fall).
+     - Not built yet (encoder and its flow). The rule stands in the pending row openroad_flow.
+   * - D4
+     - major
+     - The linearity testbench named array devices (xcs01pp, xcc01pp) for its saturation margins and 10 mV probe. Extraction renumbers every device and splits each four-finger source, so every linearity run would stop with "no such vector".
+     - The margin devices and the probe fingers are chosen by their terminals, as the gradient is: a source finger by its gate on VBP between AVDD and its node, a cascode by its gate on VBC between the node and its drain line. The testbench prints the instances it used.
+     - tests/test_linearity_bench.py on tests/cases/linearity_extracted_array.spice (renumbered single fingers, diffusions in either order), and rows source_margin, cascode_margin and gradient_sensitivity on the extracted array.
