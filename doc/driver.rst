@@ -1,20 +1,20 @@
 fogs_driver
 ===========
 
-fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.15 and 0.21 DVDD and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
+fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.15 and 0.21 DVDD at the three corners and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
 
 Topology
 --------
 
 The encoder changes T[15:1] and B[3:0] between 0.3 and 2.5 ns after the rising edge of CLK. The master latch of every element is open while CLK is high and its slave latch while CLK is low, so GP and GN change once per period, after the falling edge, and the encoder's delays and skew do not reach the switches (Design review of the architecture, R4). After the falling edge GP = not D and GN = D. A 1 therefore turns on the switch to IOUTP.
 
-One clock buffer chain feeds all 20 elements. CKN comes from a single inverter on CLK and CK from two, so at the falling edge CKN rises first and CK falls about 30 ps later at typical. Each of the two nets carries 30 fF of estimated spine wire, with a branch of equal length to every element. Because the chain and the flip-flops are identical for all elements, the skew between elements comes from the output stages alone.
+One clock buffer chain feeds all 20 elements. CKN comes from a single inverter on CLK and CK from two, so at the falling edge CKN rises first and CK falls 33 ps later at typical (47 ps at slow, 26 ps at fast). Each of the two nets carries 30 fF of estimated spine wire, with a branch of equal length to every element. Because the chain and the flip-flops are identical for all elements, the skew between elements comes from the output stages alone.
 
 In the master, an input transmission gate writes node MASTER, and two inverters produce MASTER_N and MASTER_Q. A minimum keeper gate closes the loop from MASTER_Q while CK is low. Both inverter outputs are static when the slave opens. The slave has two transmission gates, one from MASTER_N to SLAVE_N and one from MASTER_Q to SLAVE, and a weak cross-coupled inverter pair that holds both nodes while CK is high. The NMOS of each slave gate is on CKN, so it opens first and pulls the falling slave node. The PMOS on CK and the keeper then pull the rising one.
 
-GP is an inverter on SLAVE and GN an inverter on SLAVE_N, each with a pull-down about four times as wide as its pull-up. In a transition the falling gate line follows the rising slave node and falls from 90 to 10 % in about 50 ps at typical. The rising gate line starts from the falling slave node at about the same time but takes about 270 ps, so the pair crosses low and the two switches are never off together.
+GP is an inverter on SLAVE and GN an inverter on SLAVE_N, each with a pull-down about four times as wide as its pull-up. In a transition the falling gate line follows the rising slave node and falls from 90 to 10 % in 57 ps at typical. The rising gate line starts from the falling slave node at about the same time but takes 330 ps from 10 to 90 %, so the pair crosses low and the two switches are never off together.
 
-Every gate line carries its switch gate and the 10 fF wire load that fogs_core places between the blocks. The binary drivers are sized against that total, so they shrink much less than their switches, and every binary crossing stays within 6 ps of the unary one. All devices have the minimum length, which keeps the binary and unary stages tracking across process, supply and temperature. The sizes depend on that wire estimate. Without the 10 fF loads the binary elements cross up to 34 ps before the unary ones and B0 crosses at 0.39 DVDD at typical, so the binary drivers must be sized again whenever the estimate changes (a typical run as in Measured figures, with ``--wire 0 --step 10p`` added).
+Every gate line carries its switch gate and the 10 fF wire load that fogs_core places between the blocks. The binary drivers are sized against that total, so they shrink much less than their switches, and every binary crossing stays within 5.3 ps of the mean unary one at the three corners. All devices have the minimum length, which keeps the binary and unary stages tracking across process, supply and temperature. The sizes depend on that wire estimate. Without the 10 fF loads the binary elements cross up to 34 ps before the unary ones and the highest crossing rises to 0.38 DVDD at typical (run W under Testbench), so the binary drivers must be sized again whenever the estimate changes.
 
 The 20th element is a dummy. Its input is tied to VSS, and its gate lines drive two PMOS gates of the unary switch size inside the block (source, drain and well on DVDD). It loads the clock like the others and never toggles.
 
@@ -90,74 +90,118 @@ XDLN    p      8, ng=4         dummy GN load, unary switch gate
 Testbench
 ---------
 
-The figures below come from the schematic. The testbench instantiates fogs_driver once. CLK and the 19 data inputs are each driven through 50 ohm with 100 ps edges. CLK runs at 200 MHz with its first rising edge at 0.5 ns, and every data input toggles each cycle, 0.5 ns after the rising CLK edge. Each GP and GN line drives the gate of its sg13_lv_pmos switch (sizes as in fogs_switch) and a 10 fF cparasitic. The common source of each switch pair is fed by the element's current (15.686 uA per LSB, 16 LSB for a unary element) and the drains go to IOUTP and IOUTN, each 75 ohm to ground. The transient starts from the converged operating point (gmin stepping completes at every corner) and runs for 19 ns with gear integration and a 2 ps step. The falling edges at 3.05 and 8.05 ns are not measured. The figures are taken at the falling edges at 13.05 ns (D rises) and 18.05 ns (D falls), with CLK measured at the block's port. The decks are written by gen_tran.py and read by analyze.py, two scratch scripts that are not kept in the repository.
+The testbench of the block alone is benches/driver.sp, which signoff runs as bench driver of signoff/fogs.toml at the three corners in CI. No row judges its figures. It instantiates fogs_driver once. CLK and the 19 data inputs are each driven through 50 ohm with 100 ps edges. CLK runs at 200 MHz with its first rising edge at 0.5 ns. Every data input toggles each period, with its 50 % point tdata after the 50 % point of the rising CLK edge (0.5 ns unless stated). Each GP and GN line drives its switch in an instance of fogs_switch and a 10 fF cparasitic (parameter wire). Every switch pair is fed from AVDD by an ideal current source of its element's current (15.686 uA per LSB, 16 LSB for a unary element), and IOUTP and IOUTN each go through 75 ohm to ground.
+
+The testbench first measures the output resistances in two DC sweeps (see Output resistance). The transient then starts from an operating point in which .ic holds every latch in the state of its input (low), and runs for 20 ns with gear integration and a 5 ps step. The falling edges at 3.05 and 8.05 ns are not measured. The figures are taken at the falling edges at 13.05 ns (D rises) and 18.05 ns (D falls), with CLK measured at the block's port. A measure that finds nothing stops the testbench with an error and without figures, so an edge that is missed fails the run.
+
+The 5 ps step keeps a run near one minute of CPU time. Runs at slow and fast with a 2 ps step differed from runs S and F by 0.5 ps at most in the delays, 0.2 ps in the skew and 3 mV in the crossing voltages, and took 128 and 147 s of CPU time.
 
 The corners are the project's. Typical is tt at 27 C with DVDD at 1.2 V. Slow is mos_ss, res_wcs and cap_wcs at 125 C with DVDD at 1.08 V. Fast is mos_ff, res_bcs and cap_bcs at -40 C with DVDD at 1.32 V.
+
+Every figure on this page comes from one of the runs below, made from the root of a clone of commit 4b2c983 with this testbench added, so on the schematic netlists of fogs_driver and fogs_switch of that commit. Each command also had ``--out`` with a folder of its own. The CPU time is that of the whole command under ``/usr/bin/time``.
+
+===  =======================================================================================  =======
+Run  Command                                                                                  CPU (s)
+===  =======================================================================================  =======
+T    ``signoff sim signoff/fogs.toml driver --corner typical``                                42
+S    ``signoff sim signoff/fogs.toml driver --corner slow``                                   52
+F    ``signoff sim signoff/fogs.toml driver --corner fast``                                   65
+W    ``signoff sim signoff/fogs.toml driver --corner typical --at wire=0``                    52
+M1   ``signoff sim signoff/fogs.toml driver --corner slow --at tdata=2.3n``                   40
+M2   ``signoff sim signoff/fogs.toml driver --corner slow --at tdata=2.35n``                  41
+M3   ``signoff sim signoff/fogs.toml driver --corner slow --at tdata=2.42n``                  41
+M4   ``signoff sim signoff/fogs.toml driver --corner fast --at tdata=0.15n``                  50
+C1   ``signoff sim signoff/fogs.toml fullscale step startup linearity driver --corner slow``
+     ``--at temp=-40 --samples 0 -j 1``                                                       209
+C3   ``signoff sim corners/crossings.toml fullscale step startup linearity driver``
+     ``--corner slow_best_passives,fast_worst_passives --samples 0 -j 1``                     295
+C4   ``signoff sim signoff/fogs.toml driver --corner fast --at temp=125 --at dvdd=1.08``      41
+C5   ``signoff sim signoff/fogs.toml driver --corner fast --at temp=125``                     42
+===  =======================================================================================  =======
 
 Measured figures
 ----------------
 
-Clock to crossing runs from CLK at 50 % of DVDD to the instant at which GP and GN of an element are equal. The skew is the spread of that delay over the 19 active elements on one edge, and the crossing voltage is the gate voltage at that instant.
+Clock to crossing runs from CLK at 50 % of DVDD to the instant at which GP and GN of an element are equal. The unary figures are the mean of T1 to T15 on one edge. The skew is the spread of that delay over the 19 active elements on one edge, the larger of the two edges, and the binary offset is the largest distance of a binary element from the unary mean. The crossing voltage is the gate voltage at that instant.
 
-================================================  ==============  ==============  ==============
-Figure                                            Typical         Slow            Fast
-================================================  ==============  ==============  ==============
-clock to crossing, unary (ps)                     153.3, 154.5    232.1, 234.2    105.5, 106.0
-clock to crossing, all elements (ps)              149.7 to 154.5  229.5 to 238.5  100.6 to 106.0
-skew between elements (ps)                        3.9             7.8             5.1
-highest crossing (V)                              0.221           0.182           0.273
-highest crossing (fraction of DVDD)               0.184           0.168           0.207
-lowest crossing (V)                               0.183           0.163           0.192
-falling gate line at 10 % of DVDD (ps)            163             253             113
-rising gate line at 99 % of DVDD (ps)             671             1159            407
-rise of a switch common source at crossing (mV)   80              73              81
-gate lines off their rails before an edge (%)     below 0.01      below 0.01      below 0.01
-DVDD power, every element toggling (mW)           0.277           0.228           0.336
-================================================  ==============  ==============  ==============
+===============================================  ==========================  ==============  ==============  ==============
+Figure                                           Printed as                  Typical (T)     Slow (S)        Fast (F)
+===============================================  ==========================  ==============  ==============  ==============
+clock to crossing, unary, D rising (ps)          delay_unary_rise_ps         153.6           232.3           105.9
+clock to crossing, unary, D falling (ps)         delay_unary_fall_ps         154.9           234.5           106.4
+clock to crossing, all elements (ps)             delay_min_ps, delay_max_ps  150.1 to 154.9  229.8 to 238.8  100.9 to 106.4
+skew between elements (ps)                       skew_ps                     3.95            7.68            5.28
+binary element against unary mean (ps)           binary_offset_ps            3.95            5.15            5.28
+CKN rise to CK fall (ps)                         clock_split_ps              33.0            47.2            25.7
+highest crossing (V)                             crossing_max_v              0.222           0.182           0.275
+highest crossing (fraction of DVDD)              crossing_max_fraction       0.185           0.168           0.209
+lowest crossing (V)                              crossing_min_v              0.183           0.163           0.195
+falling gate line at 10 % of DVDD (ps)           gate_fall_ps                161             252             110
+rising gate line at 99 % of DVDD (ps)            gate_rise_ps                668             1157            402
+falling gate line, 90 to 10 % (ps)               gate_fall_time_ps           57              98              37
+rising gate line, 10 to 90 % (ps)                gate_rise_time_ps           330             599             188
+rise of a switch common source at crossing (mV)  source_rise_mv              78              61              57
+gate lines off their rails before an edge (%)    off_rail_pct                0.076           0.072           0.069
+falling gate lines not low after an edge         latch_errors                0               0               0
+gate lines beyond 10 % of DVDD                   gate_faults                 0               0               0
+gate pairs not at their rails at the start       gate_faults_op              0               0               0
+DVDD power, every element toggling (mW)          dvdd_power_mw               0.278           0.228           0.337
+CLK input, charge per edge over DVDD (fF)        clk_input_ff                74.3            70.2            78.7
+data input, charge per edge over DVDD (fF)       data_input_ff               7.61            7.29            7.94
+===============================================  ==========================  ==============  ==============  ==============
 
-The two unary values are the rising and the falling data edge. The gate-line rows give the slowest line, timed from the falling CLK edge at 13.05 ns. The gate lines are checked 0.5 ns before each measured edge and 2 ns after the first one. The power is the mean over the two periods from 5.55 to 15.55 ns. Each row comes from one run per corner, made in the scratch folder with these commands (ss 1.08 and ff 1.32 in place of tt 1.2 for the other corners):
+The gate-line times are those of the slowest line on either edge, timed from the CLK edge. The common-source rise is the voltage of a pair's common source at its crossing less its value 0.5 ns before the edge, the largest of all pairs. Off the rails is the largest distance of any gate line from its rail in the 3 ns before each measured edge, which covers the whole time that the master latch is open. A line more than 10 % of DVDD off its rail there, or a falling line still above 10 % of DVDD 0.9 ns after the edge, counts in gate_faults. gate_faults_op counts the pairs not within 10 % of their rails at the DC operating point and at the start of the transient. The power is the mean over the two periods from 5.55 to 15.55 ns. The input loads are the charge drawn through a rising edge divided by DVDD, over 2 ns for CLK and over 1 ns for a data input (the mean of the 19), and they are the loads in the port table.
 
-::
-
-    python3 gen_tran.py tt 1.2 --step 2p --stop 19 --name final_tt --netlist spice/fogs_driver.spice
-    ngspice -b final_tt.spice > final_tt.log
-    python3 analyze.py final_tt 1.2
-
-A run of the block alone takes about 2 minutes of CPU time at every corner. The input loads in the port table are the charge drawn per edge in a typical run, divided by DVDD.
+This page first quoted figures from scratch decks that were not kept. Every figure has been measured again by the runs above. Two definitions changed with it: the common-source rise was given as 80, 73 and 81 mV, and the gate lines were checked at two instants only.
 
 Output resistance
 -----------------
 
-The static testbenches drive the switch gates at 0 V and DVDD through these resistances. They come from a DC sweep of the block at typical with CLK low and every input high. A .nodeset steers each latch to its state, because a latch left to the solver can settle at its metastable point (Design review of the architecture, R3). Each GP is swept from 0 to 50 mV and each GN from 1.15 to 1.2 V, and the resistance is 50 mV over the change in current (``ngspice -b rout_tt.spice``).
+The static testbenches drive the switch gates at 0 V and DVDD through these resistances, and fogs/driver.py holds the typical ones. The testbench measures them before its transient, at the DC operating point with CLK low. Every gate line carries a voltage-controlled current source that is open while its control is at 0 V. One DC sweep pushes up to 400 uA into every line and a second draws up to 40 uA out of it, and the resistance is 50 mV over the current at which a line has moved 50 mV off its rail. No .ic acts in a DC sweep, so each latch holds whichever state the solver finds. The two drivers of an element are equal, so the low line of a pair gives the pull-down and its high line the pull-up in either state. The unary figure is the largest of T1 to T15.
 
-========  =================  ===============
-Element   Pull-down (ohm)    Pull-up (ohm)
-========  =================  ===============
-T1..T15   312                3790
-B3        551                5630
-B2        733                6810
-B1        875                7580
-B0        1003               7900
-========  =================  ===============
+=======  ==============================  ===========  ===========  =========
+Element  Printed as                      Typical (T)  Slow (S)     Fast (F)
+=======  ==============================  ===========  ===========  =========
+T1..T15  rdown_unary_ohm, rup_unary_ohm  312, 3793    477, 5648    245, 2492
+B3       rdown_b3_ohm, rup_b3_ohm        551, 5627    850, 8533    429, 3669
+B2       rdown_b2_ohm, rup_b2_ohm        733, 6814    1137, 10536  568, 4409
+B1       rdown_b1_ohm, rup_b1_ohm        875, 7581    1363, 11975  675, 4868
+B0       rdown_b0_ohm, rup_b0_ohm        1003, 7900   1568, 12687  771, 5046
+=======  ==============================  ===========  ===========  =========
+
+Each entry is the pull-down and then the pull-up resistance in ohm.
 
 Timing margins
 --------------
 
-These runs use the same testbench with a 10 ps step, and the data delay changed where noted. The slow-and-cold and fast-and-hot cases are crossings of the specified ranges rather than project corners.
+Runs M1 to M4 move the data edge with the parameter tdata. The data settle 2.5 ns less tdata before the falling CLK edge, both taken at their 50 % points.
 
-================================================  ======================  =====================================
-Case                                              Corner                  Result
-================================================  ======================  =====================================
-data settled 0.20 ns before the falling edge      slow                    crossing 3 ps later
-data settled 0.15 ns before the falling edge      slow                    crossing 18 ps later on rising data
-data settled 0.08 ns before the falling edge      slow                    edge missed
-data changed 0.15 ns after the rising edge        fast                    gate lines unchanged
-slow and cold                                     ss, -40 C, 1.08 V       232.2 to 240.5 ps, skew 6.0 ps,
-                                                                          crossing at most 0.177 DVDD
-fast and hot, low supply                          ff, 125 C, 1.08 V       145.1 to 151.0 ps, skew 5.4 ps,
-                                                                          crossing at most 0.202 DVDD
-fast and hot                                      ff, 125 C, 1.32 V       107.6 to 111.5 ps, skew 3.9 ps,
-                                                                          crossing at most 0.203 DVDD
-================================================  ======================  =====================================
+==================================================  ===  ==========================================================
+Case                                                Run  Result
+==================================================  ===  ==========================================================
+data settled 0.20 ns before the falling edge, slow  M1   unary crossing 4.4 ps later on rising data, 0.7 ps later
+                                                         on falling data
+data settled 0.15 ns before the falling edge, slow  M2   22.3 ps later on rising data, 1.6 ps later on falling data
+data settled 0.08 ns before the falling edge, slow  M3   rising data missed, no pair crosses at the measured
+                                                         edges, and the testbench stops with failed measures
+data changed 0.15 ns after the rising edge, fast    M4   gate lines unchanged while CLK is high (off_rail_pct
+                                                         0.069 %), delays within 0.1 ps of run F
+==================================================  ===  ==========================================================
 
-The data must therefore settle 0.2 ns before the falling edge at the slow corner, which leaves the encoder 2.3 ns after the rising edge. The commands were ``python3 gen_tran.py CORNER DVDD --tdata DELAY --step 10p --stop 19 --name NAME --netlist spice/fogs_driver.spice``, then ngspice and analyze.py as above, with DELAY the data delay after the rising edge in ns (2.3, 2.35, 2.42 and 0.15 for the first four rows, 0.5 for the others) and the corners sscold and ffhot using the slow and fast model sections at the stated temperature.
+In M3 the master node starts to follow the rising data and falls back after the edge, while falling data is still taken, so every element stays off. This was seen in a diagnostic copy of the testbench that printed the master and slave nodes of T1, which is not kept. The data must therefore settle 0.2 ns before the falling edge at the slow corner, which leaves the encoder 2.3 ns after the rising edge.
+
+Corner crossings
+----------------
+
+The crossings of the specified ranges that the Corner crossings document records were run on this block too, and the runs carry the names that they have there. All gate_faults and latch_errors are 0.
+
+===============================  ======================  ===  ==============  =========  ======================
+Crossing                         Corner                  Run  Clock to        Skew (ps)  Crossings (fraction of
+                                                              crossing (ps)              DVDD)
+===============================  ======================  ===  ==============  =========  ======================
+slow and cold                    ss, -40 C, 1.08 V       C1   231.4 to 239.8  6.25       0.156 to 0.176
+fast and hot, low supply         ff, 125 C, 1.08 V       C4   143.9 to 150.2  5.78       0.153 to 0.198
+fast and hot                     ff, 125 C, 1.32 V       C5   106.3 to 110.0  3.56       0.148 to 0.199
+slow transistors, fast passives  ss, 125 C, 1.08 V, bcs  C3   219.2 to 227.2  6.44       0.154 to 0.172
+fast transistors, slow passives  ff, -40 C, 1.32 V, wcs  C3   107.0 to 109.6  2.23       0.147 to 0.203
+===============================  ======================  ===  ==============  =========  ======================

@@ -1,6 +1,7 @@
-# output resistance of fogs_driver at typical, from the DC sweep under Output resistance in its document
+# output resistance of fogs_driver at typical, printed by the driver testbench
+# (make bench BENCH=driver) and tabled under Output resistance in the fogs_driver document
 PULL_DOWN_OHMS = {"T": 312, "B3": 551, "B2": 733, "B1": 875, "B0": 1003}
-PULL_UP_OHMS = {"T": 3790, "B3": 5630, "B2": 6810, "B1": 7580, "B0": 7900}
+PULL_UP_OHMS = {"T": 3793, "B3": 5627, "B2": 6814, "B1": 7581, "B0": 7900}
 
 
 def driver_class(element):

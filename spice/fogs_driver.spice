@@ -63,7 +63,7 @@ XU14 DVDD VSS CK CKN T14 GP14 GN14 fogs_driver_element
 XU15 DVDD VSS CK CKN T15 GP15 GN15 fogs_driver_element
 
 * binary elements
-* sized with the 10 fF gate-line load of fogs_core, so each crossing stays within 6 ps of the unary one
+* sized with the 10 fF gate-line load of fogs_core, so each crossing stays within 5.3 ps of the unary one
 XB3  DVDD VSS CK CKN B3  GPB3 GNB3 fogs_driver_element wpd=1.3u wpu=0.32u
 XB2  DVDD VSS CK CKN B2  GPB2 GNB2 fogs_driver_element wpd=1u wpu=0.25u
 XB1  DVDD VSS CK CKN B1  GPB1 GNB1 fogs_driver_element wpd=0.85u wpu=0.21u

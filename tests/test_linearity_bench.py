@@ -174,11 +174,11 @@ def test_extracted_array_takes_positions_from_the_layout(tmp_path, monkeypatch):
 def test_driver_resistances_follow_the_driver_document():
     text = (ROOT / "doc/driver.rst").read_text()
     section = text[text.index("Output resistance"):text.index("Timing margins")]
-    rows = re.findall(r"(?m)^(T1\.\.T15|B\d)\s+(\d+)\s+(\d+)\s*$", section)
+    rows = re.findall(r"(?m)^(T1\.\.T15|B\d)\s+\S+, \S+\s+(\d+), (\d+)\s", section)
     assert len(rows) == 5
     for element, down, up in rows:
         name = "T7" if element.startswith("T") else element
         assert (driver.pull_down_ohms(name), driver.pull_up_ohms(name)) == (int(down), int(up))
-    assert driver.pull_up_ohms("T15") == 3790 and driver.pull_up_ohms("B0") == 7900
+    assert driver.pull_up_ohms("T15") == 3793 and driver.pull_up_ohms("B0") == 7900
     with pytest.raises(ValueError, match="no driver for element T16"):
         driver.pull_up_ohms("T16")
