@@ -54,10 +54,13 @@ test: generated layout pytest signoff
 
 # long mismatch run, by hand only. signoff sim exits 1 while the model rows are pending, so
 # its status is ignored and the summary fails instead on a seed without a value or over a limit.
-MONTECARLO = $(SIGNOFF) sim $(CONFIG) linearity --corner typical,slow --samples 64 -j 3 --out build/montecarlo
+# the folder is emptied first, so a refused run leaves no old values behind.
+MONTECARLO_JOBS ?= 3
+MONTECARLO = $(SIGNOFF) sim $(CONFIG) linearity --corner typical,slow --samples 64 -j $(MONTECARLO_JOBS) --out build/montecarlo
 
 .PHONY: montecarlo
 montecarlo:
+	rm -rf build/montecarlo
 	-$(MONTECARLO)
 	$(PYTHON) benches/montecarlo.py build/montecarlo --corners typical,slow --samples 64 \
 		--command "$(MONTECARLO)" --write doc/montecarlo.inc

@@ -1,5 +1,3 @@
-"""Worst, mean and spread of INL and DNL over the seeds of a long mismatch run."""
-
 import argparse
 import csv
 import re
@@ -88,7 +86,7 @@ def rst_table(summary, command):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="worst, mean and spread of INL and DNL over the seeds of a long mismatch run")
     parser.add_argument("out", type=Path, help="the --out folder of the signoff run")
     parser.add_argument("--corners", default="typical,slow")
     parser.add_argument("--samples", type=int, default=64)

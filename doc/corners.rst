@@ -1,7 +1,7 @@
 Corner crossings and long mismatch run
 ======================================
 
-The three corners of CI pair slow transistors with a hot die and low supplies, and fast transistors with a cold die and high supplies. The crossings on this page put the extremes together the other way, and set the kit's resistor and capacitor corners against the transistors. Each was run once, by hand and outside CI. The long mismatch run repeats the linearity testbench over 64 seeds at two corners. Every figure here comes from the schematic netlists of commit 4b2c983 with their estimated wire loads, run from the root of a clone of that commit with the driver testbench, the switch figures of the fullscale testbench and corners/crossings.toml added. None comes from an extracted layout or from the model. Each command also had ``--out`` with a folder of its own, and its CPU time is that of the whole command under ``/usr/bin/time``.
+The three corners of CI pair slow transistors with a hot die and low supplies, and fast transistors with a cold die and high supplies. The crossings on this page put the extremes together the other way, and set the kit's resistor and capacitor corners against the transistors. Each was run once, by hand and outside CI. The long mismatch run repeats the linearity testbench over 64 seeds at two corners. The crossings C1 to C3, the switch figures of runs R1 and R2 and the long mismatch run simulate the extracted array (build/layout/fogs_array.gds, capacitance only) with the schematics of the other blocks, at commit 2ddb471. The driver runs C4 and C5 come from the schematic netlists of commit 4b2c983, whose fogs_driver and fogs_switch differ from the present ones in comments only. None comes from the model. Each command also had ``--out`` with a folder of its own, and its CPU time is that of the whole command under ``/usr/bin/time``.
 
 Crossings
 ---------
@@ -20,12 +20,12 @@ The first two are the slow and the fast corner of signoff/fogs.toml with the tem
 ===  =====================================================================================================  =======
 Run  Command                                                                                                CPU (s)
 ===  =====================================================================================================  =======
-C1   ``signoff sim signoff/fogs.toml fullscale step startup linearity driver --corner slow --at temp=-40``
-     ``--samples 0 -j 1``                                                                                   209
+C1   ``signoff sim signoff/fogs.toml fullscale step startup linearity --corner slow --at temp=-40``
+     ``--samples 0 -j 3``                                                                                   345
 C2   ``signoff sim signoff/fogs.toml fullscale step startup linearity --corner fast --at temp=125``
-     ``--at vdd=3.0 --at dvdd=1.08 --samples 0 -j 1``                                                       72
-C3   ``signoff sim corners/crossings.toml fullscale step startup linearity driver``
-     ``--corner slow_best_passives,fast_worst_passives --samples 0 -j 1``                                   295
+     ``--at vdd=3.0 --at dvdd=1.08 --samples 0 -j 2``                                                       218
+C3   ``signoff sim corners/crossings.toml fullscale step startup linearity``
+     ``--corner slow_best_passives,fast_worst_passives --samples 0 -j 3``                                   558
 C4   ``signoff sim signoff/fogs.toml driver --corner fast --at temp=125 --at dvdd=1.08``                    41
 C5   ``signoff sim signoff/fogs.toml driver --corner fast --at temp=125``                                   42
 ===  =====================================================================================================  =======
@@ -41,25 +41,25 @@ Row                   Figure                             Limit            Slow a
 ====================  =================================  ===============  =============  =============  =============  =============
 full_scale            fullscale.current_ma               3.88 to 4.12 mA  4.007          4.009          4.006          4.009
 fullscale_gates       fullscale.gate_faults              0                0              0              0              0
-settling              step.settling_ns                   4 ns             1.23           1.18           1.22           1.15
+settling              step.settling_ns                   4 ns             1.23           1.18           1.22           1.14
 step_gates            step.gate_faults                   0                0              0              0              0
-startup               startup.time_us                    5 us             0.287          0.258          0.307          0.218
-startup_hv_gate       startup.hv_vgs_max_v               3.3 V            2.29           2.39           2.56           2.15
-startup_lv_device     startup.lv_max_v                   1.65 V           1.07           1.08           1.07           1.31
+startup               startup.time_us                    5 us             0.284          0.257          0.312          0.219
+startup_hv_gate       startup.hv_vgs_max_v               3.3 V            2.29           2.38           2.56           2.14
+startup_lv_device     startup.lv_max_v                   1.65 V           1.04           1.11           1.05           1.26
 inl_gradient          linearity.inl_lsb, gradient alone  0.2 LSB          0.055          0.042          0.040          0.058
 inl_gradient_rowcol   linearity.inl_rowcol_lsb           printed          0.210          0.161          0.153          0.222
-element_self_check    linearity.element_check            1e-4             1.3e-8         8.0e-9         8.0e-9         3.5e-8
+element_self_check    linearity.element_check            1e-4             1.9e-8         3.2e-9         2.2e-8         1.6e-8
 gradient_sensitivity  linearity.sensitivity_error_pct    -0.5 to 0.5 %    -0.039         -0.024         -0.022         -0.043
 source_margin         linearity.source_margin_v          0.2 V or more    0.503          0.664          0.657          0.540
 cascode_margin        linearity.cascode_margin_v         0.2 V or more    1.089          0.940          0.782          1.797
 ====================  =================================  ===============  =============  =============  =============  =============
 
-The unit output resistance (linearity.unit_output_mohm, budget 30 Mohm or more) is 10060, 66.6, 84.2 and 1991 Mohm in the same order. The linearity testbench holds no resistor and measures at DC, so with slow transistors its figures are those of the slow corner, whatever the passives. The rows function, glitch and power, the rows with mismatch (inl, dnl) and the rows of the model were not run at the crossings.
+The unit output resistance (linearity.unit_output_mohm, budget 30 Mohm or more) is 10060, 66.6, 84.2 and 1991 Mohm in the same order. The linearity testbench holds no resistor and measures at DC, so with slow transistors its figures are those of the slow corner, whatever the passives. The rows function, glitch and power, the switch row of the next section, the rows with mismatch (inl, dnl) and the rows of the model were not run at the crossings.
 
 Switch saturation
 -----------------
 
-The on switch stays in saturation while the output is below its gate voltage (0 V) plus its threshold. The budget keeps the output 50 mV below the lv threshold at every corner (FOGS architecture, Budgets). The fullscale testbench prints, at code 255, the largest IOUTP voltage over the last nanosecond before the third falling edge (output_v), the threshold of switch xp1 of element 1 from the model at the end of the run (switch_vth_v), their difference (switch_margin_v), and its source-drain voltage less the model's Vdsat (switch_saturation_v). No row judges them.
+The on switch stays in saturation while the output is below its gate voltage (0 V) plus its threshold. The budget keeps the output 50 mV below the lv threshold at every corner (FOGS architecture, Budgets). The fullscale testbench prints, at code 255, the largest IOUTP voltage over the last nanosecond before the third falling edge (output_v), the threshold of switch xp1 of element 1 from the model at the end of the run (switch_vth_v), their difference (switch_margin_v), and its source-drain voltage less the model's Vdsat (switch_saturation_v). The row switch_margin holds switch_margin_v to 0.05 V or more at the three corners of CI.
 
 =======================================  ===  ========  ============  ===============  ===================
 Corner or crossing                       Run  output_v  switch_vth_v  switch_margin_v  switch_saturation_v
@@ -74,14 +74,14 @@ slow transistors, fast passives          C3   0.3005    0.421         0.121     
 fast transistors, slow passives          C3   0.3007    0.402         0.101            0.122
 =======================================  ===  ========  ============  ===============  ===================
 
-===  ===========================================================================  =======
-Run  Command                                                                      CPU (s)
-===  ===========================================================================  =======
-R1   ``signoff sim signoff/fogs.toml fullscale --corner typical,slow,fast -j 3``  42
-R2   ``signoff sim signoff/fogs.toml fullscale --corner fast --at temp=125``      14
-===  ===========================================================================  =======
+===  ================================================================================  =======
+Run  Command                                                                           CPU (s)
+===  ================================================================================  =======
+R1   ``signoff sim signoff/fogs.toml fullscale --corner typical,slow,fast -j 1``       89
+R2   ``signoff sim signoff/fogs.toml fullscale --corner fast --at temp=125 -j 1``      23
+===  ================================================================================  =======
 
-At ff and 125 C the threshold of the on switch falls to 0.292 V, below the full-scale output of 0.301 V, so the switch leaves saturation at the top of the swing whatever the supply. The 50 mV budget is missed by 58 mV there. At the largest full-scale current that the row full_scale allows (4.12 mA, 0.309 V) the output would sit 17 mV above the threshold. At this crossing full_scale, settling and inl_gradient still hold, and the unit output resistance is 66.6 Mohm. The crossing is not held by a row. It stands here as a missed budget, and the circuit has not been changed for it.
+At ff and 125 C the threshold of the on switch falls to 0.292 V, below the full-scale output of 0.301 V, so the switch leaves saturation at the top of the swing whatever the supply. The 50 mV budget is missed by 58 mV there. At the largest full-scale current that the row full_scale allows (4.12 mA, 0.309 V) the output would sit 17 mV above the threshold. At this crossing full_scale, settling and inl_gradient still hold, and the unit output resistance is 66.6 Mohm. The crossing stands on signoff/pending as a missed budget (switch_saturation_crossing), and the circuit has not been changed for it. Mending it needs an on-level of the switch gates above VSS or a switch with a higher threshold, either of which moves the driver and its timing.
 
 Long mismatch run
 -----------------

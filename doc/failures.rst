@@ -32,3 +32,23 @@ Reference pin and VBP could not share a net
 -------------------------------------------
 
 fogs_bias first joined its IREF port to VBP through the kit's Rparasitic element, which signoff refused because the kit has no subcircuit of that name. IREF now leaves VBP through a diode-connected hv NMOS, so the pin sits one gate-source drop below VBP (0.76 V at slow, 1.05 V at typical, 1.39 V at fast) and the outside sink must work from 0.75 V.
+
+Unary line capacitance differed by 40 %
+---------------------------------------
+
+In the first wiring of the drawn array the unary lines at the edge of each group of Metal3 column lines, Metal4 joiners and Metal5 trunks had one neighbour where the others had two, and their extracted capacitance was 40 % above the rest. AVDD shield lines now close every group on all three metals, so every unary line sees the same neighbours, and the 15 lines lie within 1.9 % of each other.
+
+AVDD rails shared between slots widened the drop across the sources
+-------------------------------------------------------------------
+
+With a continuous Metal1 AVDD rail along each slot row, the current of a row flowed along the rail to the nearest stack, and the drop across the 255 sources was 0.075 mV at 4.12 mA. Each slot's rail now stops 0.26 um short of the next, so every source draws its current through its own stack to the TopMetal grid, and the spread is 0.017 mV against the budget of 0.2 mV.
+
+The dummy ring alone did not meet the latch-up tap distance
+-----------------------------------------------------------
+
+The kit's latch-up rule LU.a allows 20 um from a P+ diffusion to an n-well tap, and the ring taps are up to 54 um from the centre of the 108 um grid. Every slot now has its own n-well tap at the end of its AVDD rail.
+
+The mismatch summary reused the values of an earlier run
+--------------------------------------------------------
+
+``make montecarlo`` first left benches/montecarlo.py's seed table inside signoff's output folder, so the next run was refused ("holds files that signoff did not write"), the refusal was ignored because signoff sim exits 1 while the model rows are pending, and the summary rewrote the table from the old values under the new command line. The target now empties the folder before it runs signoff, so a refused run leaves no values and the summary fails on the missing seeds.
