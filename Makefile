@@ -9,10 +9,10 @@ CORNER ?= typical
 all: function
 
 # whole circuit at one corner
-function:
+function: layout
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 sizing:

@@ -74,7 +74,7 @@ Review of the plan
      - minor
      - At fast process, hot and low supply the lv threshold nears the 0.31 V full-scale output and the switches leave saturation.
      - Minimum-length switches, and the crossing is run before the corners close.
-     - The crossing runs recorded in doc/corners.rst, with the full-scale output voltage against the on switch's threshold printed by the fullscale testbench.
+     - The crossing runs recorded in doc/corners.rst and row switch_margin (fullscale.switch_margin_v, 0.05 V or more at the three corners). At ff and 125 C the threshold falls 8 mV below the full-scale output, which is not mended and stands on signoff/pending (switch_saturation_crossing).
 
 Second reading of the plan
 --------------------------
