@@ -24,17 +24,17 @@ The thermometer encoder does not exist yet, so fogs_core brings T[15:1] and B[3:
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit under spice/.
+Every block is one hand-written SPICE subcircuit under spice/. fogs_array is also drawn, by the klayout.db script layout/fogs_array.py, and every testbench simulates its extraction (capacitance only) with the schematics of the other blocks.
 
 | Block | Topology | Devices |
 |---|---|---|
 | fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
-| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 16 binary units, one active dummy and a ring of 68 dummies | sg13_hv_pmos |
+| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
 | fogs_switch | differential PMOS current switches in saturation, minimum length | sg13_lv_pmos |
 | fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
 | fogs_core | the four blocks wired, with estimated wire loads between them | |
 
-The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The switching sequence is described in doc/sequence.rst, the bias in doc/bias.rst and the drivers in doc/driver.rst.
+The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The switching sequence is described in doc/sequence.rst, the bias in doc/bias.rst, the drivers in doc/driver.rst and the drawn array in doc/array.rst. The layout places its quarter-cells from fogs/sequence_table.csv, and the testbenches read each source's position back from the GDS (fogs/positions.py). The corner crossings and the long mismatch run are in doc/corners.rst.
 
 ## Pins
 
@@ -81,13 +81,13 @@ The main job runs the whole circuit at the typical corner and prints its figures
 
     make
 
-The tests build what is generated, check it against the committed copies, run the Python tests and then `signoff run` on every configuration in signoff/, and print signoff/pending:
+The tests build what is generated, check it against the committed copies, draw the array, run the Python tests and then `signoff run` on every configuration in signoff/, and print signoff/pending:
 
     make test
 
-`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists the rows not met yet and every part of the specification not built yet. One bench can be run at one corner with `make bench BENCH=step CORNER=slow`.
+`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists the rows not met yet and every part of the specification not built yet. One bench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png from it, and `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc.
 
-Python 3.11 with numpy and pytest, ngspice with the kit's OSDI models and GNU make are needed. .ci/run installs the Python packages.
+Python 3 with numpy, pytest and klayout, ngspice with the kit's OSDI models, KLayout's Python module for the layout ($PYTHON_EXE, or the klayout package) and GNU make are needed. .ci/run installs the Python packages into a virtual environment under build/venv and puts it first on PATH, so it works with an externally managed python3 and an empty HOME.
 
 ## Run time
 
