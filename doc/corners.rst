@@ -86,7 +86,7 @@ At ff and 125 C the threshold of the on switch falls to 0.292 V, below the full-
 Long mismatch run
 -----------------
 
-The linearity testbench was run with 64 mismatch seeds at the typical and the slow corner on the extracted array, by ``make montecarlo MONTECARLO_JOBS=7``. signoff added one run without mismatch at each corner, so the command made 130 runs. It took 15556 s of CPU time and 39 minutes on seven cores. The target empties build/montecarlo, runs the command below and then benches/montecarlo.py, which writes the table below, writes every seed's INL and DNL to build/montecarlo/seeds.csv, and fails when a seed has no value or breaks a limit. Seeds 1 to 8 are the draws of the inl and dnl rows in CI. No seed breaks either limit.
+The linearity testbench was run with 64 mismatch seeds at the typical and the slow corner on the extracted array, by ``make montecarlo MONTECARLO_JOBS=7``. signoff added one run without mismatch at each corner, so the command made 130 runs. It took 15556 s of CPU time and 39 minutes on seven cores. The target empties build/montecarlo, runs the command below and then benches/montecarlo.py, which writes the table below, writes every seed's INL and DNL to build/montecarlo/seeds.csv, and fails when a seed has no value or breaks a limit. Seeds 1 to 8 are the draws of the inl and dnl rows in CI, and their worst values equal those of the ``.ci/run`` of commit b938ad1 (FOGS, Results). No seed breaks either limit.
 
 An earlier run of the same command on the schematic array of commit 4b2c983 (ng=4 quarter-cells, estimated wire loads, ``-j 2``, 4715 s of CPU) gave a worst INL of 0.218 and 0.193 LSB and a worst DNL of 0.177 and 0.158 LSB at typical and slow. The extracted array draws mismatch for every finger on its own, so the two runs see different draws of the same statistics.
 

@@ -50,30 +50,36 @@ The unit source is sized by fogs/sizing.py from the current-source area equation
 
 ## Results
 
-Every figure below comes from one run of `make test`, whose `signoff run signoff/fogs.toml` simulated the schematic netlists with estimated wire loads. None comes from an extracted layout or from the model, neither of which exists yet. Where a row draws mismatch, the figure is the worst of its 8 seeds.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit b938ad1 (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml). fogs_array is simulated from its extracted layout (capacitance only) and fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core. No figure comes from the model, which does not exist yet. Where a row draws mismatch, the figure is the worst of its 8 seeds.
 
 | Row | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|---|
-| function_typical, function | function.error_lsb | 0.5 LSB | 0.0034 | 0.0027 | 0.0046 |
-| inl | linearity.inl_lsb, gradient and mismatch | 0.7 LSB | 0.166 | 0.137 | 0.199 |
-| dnl | linearity.dnl_lsb, gradient and mismatch | 0.5 LSB | 0.177 | 0.158 | 0.201 |
+| function_typical, function | function.error_lsb | 0.5 LSB | 0.0095 | 0.0075 | 0.0122 |
+| inl | linearity.inl_lsb, gradient and mismatch | 0.7 LSB | 0.175 | 0.151 | 0.197 |
+| dnl | linearity.dnl_lsb, gradient and mismatch | 0.5 LSB | 0.147 | 0.124 | 0.168 |
 | inl_gradient | linearity.inl_lsb, gradient alone | 0.2 LSB | 0.050 | 0.040 | 0.058 |
 | inl_gradient_rowcol | linearity.inl_rowcol_lsb, same array in row-column order | printed | 0.189 | 0.153 | 0.222 |
+| array_inl_gradient (signoff/fogs_array.toml) | array.inl_gradient_lsb, positions read from the layout | 0.2 LSB | 0.050 | 0.040 | 0.058 |
 | full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 |
 | settling | step.settling_ns | 4 ns | 1.17 | 1.24 | 1.13 |
-| glitch (stretch) | glitch.area_pvs | 5 pV*s | 0.22 | 0.19 | 0.23 |
+| glitch (stretch) | glitch.area_pvs | 5 pV*s | 0.23 | 0.22 | 0.22 |
 | power | power.total_mw | 35 mW | 14.0 | | |
-| startup | startup.time_us | 5 us | 0.25 | 0.35 | 0.16 |
-| startup_hv_gate | startup.hv_vgs_max_v | 3.3 V | 2.34 | 2.55 | 2.16 |
-| startup_lv_device | startup.lv_max_v | 1.65 V | 1.19 | 1.07 | 1.31 |
+| startup | startup.time_us | 5 us | 0.25 | 0.37 | 0.16 |
+| startup_hv_gate | startup.hv_vgs_max_v | 3.3 V | 2.33 | 2.55 | 2.15 |
+| startup_lv_device | startup.lv_max_v | 1.65 V | 1.15 | 1.05 | 1.26 |
 | source_margin | linearity.source_margin_v, Vsd above Vdsat | 0.2 V | 0.59 | 0.66 | 0.54 |
 | cascode_margin | linearity.cascode_margin_v, Vsd above Vdsat | 0.2 V | 1.32 | 0.78 | 1.80 |
-| element_self_check | linearity.element_check | 1e-4 | 1e-8 | 8e-9 | 4e-8 |
+| switch_margin | fullscale.switch_margin_v, switch threshold above the full-scale output | 0.05 V | 0.121 | 0.121 | 0.101 |
+| element_self_check | linearity.element_check | 1e-4 | 1.6e-8 | 2.2e-8 | 1.6e-8 |
 | gradient_sensitivity | linearity.sensitivity_error_pct | 0.5 % | -0.03 | -0.02 | -0.04 |
 
 Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails (rows function_gates, fullscale_gates, step_gates, glitch_gates and power_gates, all 0).
 
-The rows inl, dnl, inl_gradient and settling are specified on the extracted array with the encoder acting. Until the array is drawn and the encoder exists, they are judged on the schematic with the testbench driving the flip-flops, and signoff/pending says so. The model rows (model_inl, sfdr) and the encoder rows are not measured yet and stand on signoff/pending. The configuration carries two planted circuit faults, a reference branch drawn at 3 unit widths (which must fail full_scale) and a driver output wired to the wrong gate line (which must fail fullscale_gates), and both are caught.
+signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient on the extracted array between the schematic bias and switches. Its verdict in that run is SIGNOFF PASS. The verdict of signoff/fogs.toml is SIGNOFF OPEN, because the model rows (model_inl, sfdr) and the encoder rows stand on signoff/pending.
+
+settling is specified with the encoder acting. The encoder does not exist yet, so the testbenches drive the flip-flops from the code, and signoff/pending says so. The configurations carry three planted faults, and every one is caught: a reference branch drawn at 3 unit widths (fails full_scale), a driver output wired to the wrong gate line (fails fullscale_gates), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (fails array_inl_gradient with 4.0 LSB, and LVS).
+
+At the corner crossings outside CI (doc/corners.rst) every row of the testbenches run there is met, but at ff and 125 C the on switch's threshold falls 8 mV below the full-scale output, against a budget of 50 mV above it. That miss stands on signoff/pending.
 
 ## Use
 
@@ -91,17 +97,20 @@ Python 3 with numpy, pytest and klayout, ngspice with the kit's OSDI models, KLa
 
 ## Run time
 
-One run of each testbench at the slow corner, timed with `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (the linearity run without mismatch), and the whole of `.ci/run` in a fresh clone on this 8-core machine:
+One run of each testbench at the slow corner, timed with `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (`signoff/fogs_array.toml` for array), with the array extracted. The CPU in CI is that time multiplied by the runs, an estimate, because the nominal runs at typical and fast differ from slow. The whole of `.ci/run` was timed in a fresh clone with an empty HOME on this 8-core machine.
 
 | Testbench | Runs in CI | CPU for one run at slow | CPU in CI |
 |---|---|---|---|
-| linearity (38 operating points, two 256-code DC sweeps, gradient probe) | 27 | 69 s | 31 min |
-| function (32 codes, 172 ns, whole circuit) | 3 | 197 s | 10 min |
-| fullscale (3 periods, whole circuit) | 3, and 6 more for the faults | 21 s | 3 min |
-| step (7 periods) | 3 | 52 s | 2.6 min |
-| glitch (7 periods) | 3 | 50 s | 2.5 min |
-| power (22 periods) | 1 | 157 s | 2.6 min |
-| startup (operating point and four 7.2 us power-ups) | 3 | 28 s | 1.4 min |
-| whole CI (`.ci/run`) | | | 36.8 min of CPU, 6.1 min of wall time |
+| linearity (38 operating points, two 256-code DC sweeps, gradient probe) | 3 without mismatch, 24 with | 195 s without mismatch, 98 s with (the row-column sweep is left out) | 49 min |
+| function (32 codes, 172 ns, whole circuit) | 3 | 371 s | 19 min |
+| fullscale (3 periods, whole circuit) | 3, and 6 more for the faults | 30 s | 4.5 min |
+| step (7 periods) | 3 | 95 s | 4.8 min |
+| glitch (7 periods) | 3 | 92 s | 4.6 min |
+| power (22 periods) | 1, at typical | 289 s | 4.8 min |
+| startup (operating point and four 7.2 us power-ups) | 3 | 92 s | 4.6 min |
+| array (gradient-alone sweeps of the extracted array) | 3, and 3 more for the fault | 76 s | 7.6 min |
+| DRC, LVS and extraction of fogs_array | 1 each | 12 s, 5 s, 5 s | 0.4 min |
+| driver (fogs_driver alone) | none, no row names it | 52 s | |
+| whole CI (`.ci/run`) | | | 104 min of CPU, 17.9 min of wall time |
 
-The total stays within the 30 minutes of wall time on 8 cores. On 2 cores it would take about 19 minutes. The function testbench is the longest single run because its 32 code changes each need short time steps through 408 driver transistors and 241 array devices.
+The total stays within the 30 minutes of wall time on 8 cores. The extracted array holds 648 devices, one for every finger, against 288 in the schematic, where each quarter-cell is one device of four fingers, so every testbench that holds it takes two to three times as long as on the schematic. The function testbench is the longest single run.
