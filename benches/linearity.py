@@ -259,8 +259,8 @@ def main(argv=None):
     sensitivity = (before - after) / before
 
     if arguments.array:
-        print(f"inl_gradient_lsb = {max(abs(value) for value in inl):.6g}")
-        print(f"inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
+        print(f"inl_gradient_lsb = {worst(inl):.6g}")
+        print(f"inl_rowcol_lsb = {worst(rowcol_inl):.6g}")
         print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
         _print_sensitivity(sensitivity, expected)
         _check_sensitivity(sensitivity, expected)
@@ -268,10 +268,10 @@ def main(argv=None):
 
     elements = parse_elements(log)
     check = same_draw_error(elements, dict(zip(codes, optimized)))
-    print(f"inl_lsb = {max(abs(value) for value in inl):.6g}")
-    print(f"dnl_lsb = {max(abs(value) for value in dnl):.6g}")
+    print(f"inl_lsb = {worst(inl):.6g}")
+    print(f"dnl_lsb = {worst(dnl):.6g}")
     if rowcol_inl is not None:
-        print(f"inl_rowcol_lsb = {max(abs(value) for value in rowcol_inl):.6g}")
+        print(f"inl_rowcol_lsb = {worst(rowcol_inl):.6g}")
     print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
     print(f"element_check = {check:.3g}")
     _print_sensitivity(sensitivity, expected)
@@ -284,6 +284,10 @@ def main(argv=None):
     if check > SELF_CHECK:
         raise BenchError(f"element currents measured alone and in the sweep differ by {check:.3g} of themselves")
     _check_sensitivity(sensitivity, expected)
+
+
+def worst(values):
+    return max(abs(value) for value in values)
 
 
 def _print_sensitivity(sensitivity, expected):

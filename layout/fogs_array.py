@@ -1,4 +1,3 @@
-import csv
 import os
 import sys
 from pathlib import Path
@@ -6,10 +5,13 @@ from pathlib import Path
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
 import klayout.db as db
 import sg13g2_pycell_lib  # registers the library SG13_dev
 
-ROOT = Path(__file__).resolve().parent.parent
+from fogs.sequence import load_table
 TABLE = ROOT / "fogs" / "sequence_table.csv"
 OUTPUT = ROOT / "build" / "layout" / "fogs_array.gds"
 
@@ -90,24 +92,22 @@ def slot_origin(column, row):
 
 def read_table():
     """{active slot (column, row): (net, element)} and the sites of every net."""
-    with open(TABLE) as handle:
-        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     slots, sites = {}, {}
-    for entry in rows:
-        size = 2 if entry["units"] == "4" else 1
-        centre_x = (float(entry["x"]) + 1) * HALF_SPAN / PITCH
-        centre_y = (float(entry["y"]) + 1) * HALF_SPAN / PITCH
+    for entry in load_table(TABLE):
+        size = 2 if entry.units == 4 else 1
+        centre_x = (entry.x + 1) * HALF_SPAN / PITCH
+        centre_y = (entry.y + 1) * HALF_SPAN / PITCH
         column, row = round(centre_x - size / 2), round(centre_y - size / 2)
         if abs(column + size / 2 - centre_x) > 1e-6 or abs(row + size / 2 - centre_y) > 1e-6:
-            raise ValueError(f"{entry['net']} does not sit on the slot grid")
+            raise ValueError(f"{entry.net} does not sit on the slot grid")
         if size == 2 and (column % 2 or row % 2):
-            raise ValueError(f"{entry['net']} straddles two bands of the grid")
+            raise ValueError(f"{entry.net} straddles two bands of the grid")
         for dx in range(size):
             for dy in range(size):
                 if (column + dx, row + dy) in slots:
-                    raise ValueError(f"{entry['net']} overlaps another source")
-                slots[column + dx, row + dy] = (entry["net"], entry["element"])
-        sites[entry["net"]] = (entry["element"], column, row, size)
+                    raise ValueError(f"{entry.net} overlaps another source")
+                slots[column + dx, row + dy] = (entry.net, entry.element)
+        sites[entry.net] = (entry.element, column, row, size)
     if len(slots) != ACTIVE * ACTIVE:
         raise ValueError(f"the table fills {len(slots)} of {ACTIVE * ACTIVE} slots")
     return slots, sites
