@@ -9,11 +9,22 @@ CORNER ?= typical
 all: function
 
 # whole circuit at one corner
-function: layout
+function: layout cosim
 	$(SIGNOFF) sim $(CONFIG) function --corner $(CORNER)
 
-bench: layout
+bench: layout cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# encoder RTL for d_cosim in the function and step testbenches
+IVERILOG ?= iverilog
+COSIM_VVP := build/cosim/fogs_encoder.vvp
+
+.PHONY: cosim
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/fogs_encoder.sv benches/cosim/fogs_encoder_cosim.sv
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s fogs_encoder_cosim -o $@ $^
 
 sizing:
 	$(PYTHON) -m fogs.sizing
@@ -50,7 +61,7 @@ signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: generated layout pytest signoff
+test: generated layout cosim pytest signoff
 
 # long mismatch run, by hand only. signoff sim exits 1 while the model rows are pending, so
 # its status is ignored and the summary fails instead on a seed without a value or over a limit.

@@ -20,16 +20,38 @@ SEQUENCES = {
 # fullscale holds its code from the start and counts its own clocks
 WARMUPS = {"fullscale": 0}
 
+# testbenches of the top cell, where the encoder acts
+ENCODER_BENCHES = {"function", "step"}
+
 PINS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
+CODE_PINS = [f"D{bit}" for bit in range(8)]
 
 
-# the testbench stands in for the encoder: the array's placement already carries
-# the switching sequence, so unary source k is on from upper nibble k
+# without the encoder the testbench stands in for it: the array's placement already
+# carries the switching sequence, so unary source k is on from upper nibble k
 def pin_levels(code):
     unary, binary = code >> 4, code & 15
     levels = {f"T{k}": int(unary >= k) for k in range(1, 16)}
     levels |= {f"B{bit}": (binary >> bit) & 1 for bit in range(4)}
     return levels
+
+
+def code_levels(code):
+    return {f"D{bit}": (code >> bit) & 1 for bit in range(8)}
+
+
+# the encoder registers D on the CLK rise and the driver latches its outputs on the
+# next fall, so D moves 1 ns after the fall before that rise. The code of period p is
+# then latched at the falling edge of period p, as without the encoder.
+def data_offset_ns(name):
+    if name in ENCODER_BENCHES:
+        return DATA_DELAY_NS - PERIOD_NS / 2
+    return DATA_DELAY_NS
+
+
+# reset holds the encoder's register at code 0 through the first falling edge and is
+# released with the first move of D, 1.5 ns ahead of the rise at 5 ns
+RESET_RELEASE_NS = PERIOD_NS / 2 + DATA_DELAY_NS
 
 
 def periods(name):
@@ -38,11 +60,11 @@ def periods(name):
     return [codes[0]] * WARMUPS.get(name, WARMUP) + list(codes)
 
 
-def pwl(values):
+def pwl(values, offset_ns):
     points = [f"0 {{dvdd*{values[0]}}}"]
     for period in range(1, len(values)):
         if values[period] != values[period - 1]:
-            start = period * PERIOD_NS + DATA_DELAY_NS
+            start = period * PERIOD_NS + offset_ns
             points.append(f"{start:g}n {{dvdd*{values[period - 1]}}}")
             points.append(f"{start + EDGE_NS:g}n {{dvdd*{values[period]}}}")
     return " ".join(points)
@@ -56,9 +78,16 @@ def deck_text(name):
     lines.append("")
     lines.append(f"vclk clk_source 0 pulse(0 {{dvdd}} 0 {EDGE_NS:g}n {EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     lines.append("rclk clk_source CLK 50")
-    for pin in PINS:
-        values = [pin_levels(code)[pin] for code in codes]
-        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({pwl(values)})")
+    if name in ENCODER_BENCHES:
+        release = f"{RESET_RELEASE_NS:g}n {{dvdd*0}} {RESET_RELEASE_NS + EDGE_NS:g}n {{dvdd*1}}"
+        lines.append(f"vrst_n rst_n_source 0 pwl(0 {{dvdd*0}} {release})")
+        lines.append("rrst_n rst_n_source RST_N 50")
+        pins, levels = CODE_PINS, code_levels
+    else:
+        pins, levels = PINS, pin_levels
+    for pin in pins:
+        values = [levels(code)[pin] for code in codes]
+        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({pwl(values, data_offset_ns(name))})")
         lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} 50")
     lines.append("")
     lines.append(".control")

@@ -1,0 +1,83 @@
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "benches/encoder_tb.sv", ROOT / "rtl/fogs_encoder.sv", ROOT / "model/fogs_dac.sv"]
+ELEMENTS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
+WEIGHTS = [16] * 15 + [1, 2, 4, 8]
+UNIT_AMPS = 4e-3 / 255
+
+# any common switching instant and edge will do; the checks come 4.5 ns after the fall
+DELAY_S = 100e-12
+EDGE_S = 50e-12
+TIMEOUT_S = 600
+
+
+def write_ideal_parameters(path):
+    lines = ["# ideal elements: binary weights of 4 mA / 255, no output conductance",
+             "# name current_a conductance_s delay_s edge_s"]
+    lines += [f"{name} {weight * UNIT_AMPS:.12e} 0 {DELAY_S:g} {EDGE_S:g}" for name, weight in zip(ELEMENTS, WEIGHTS)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def count_failures(output):
+    """The testbench's failure count, plus every X or Z that the model reported at a falling edge."""
+    counts = []
+    model_errors = 0
+    for line in output.splitlines():
+        match = re.fullmatch(r"failures = (\d+)", line.strip())
+        if match:
+            counts.append(int(match[1]))
+        elif line.startswith("ERROR"):
+            model_errors += 1
+    if len(counts) != 1:
+        raise BenchError(f"{len(counts)} failures lines from the testbench, not one")
+    return counts[0] + model_errors
+
+
+def run(folder):
+    simulation = folder / "encoder_tb.vvp"
+    parameters = folder / "ideal_parameters.txt"
+    write_ideal_parameters(parameters)
+
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), *map(str, SOURCES)],
+                              capture_output=True, text=True, timeout=TIMEOUT_S)
+    sys.stderr.write(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog failed with exit status {compiled.returncode}")
+
+    simulated = subprocess.run(["vvp", "-n", str(simulation), f"+parameters={parameters}"],
+                               capture_output=True, text=True, timeout=TIMEOUT_S)
+    # the testbench's own count is folded into the one figure below
+    shown = [line for line in simulated.stdout.splitlines() if not line.startswith("failures =")]
+    sys.stderr.write("\n".join(shown) + "\n" + simulated.stderr)
+    if simulated.returncode != 0:
+        raise BenchError(f"vvp failed with exit status {simulated.returncode}")
+    return count_failures(simulated.stdout)
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if folder:
+            failures = run(Path(folder))
+        else:
+            with tempfile.TemporaryDirectory(prefix="encoder_bench_") as scratch:
+                failures = run(Path(scratch))
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"encoder bench: {error}", file=sys.stderr)
+        return 1
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
