@@ -76,7 +76,7 @@ function and step run on fogs_dac and print ``encoder: rtl/fogs_encoder.sv in Ic
 
 Both testbenches check the encoder at the latching falling edge of every period, warm-up excluded. For each of the 19 elements the dac_bridge output and the flip-flop input must lie within 10 % of DVDD of the rail that the code asks for. Each miss counts once in encoder_faults, so an unknown level (DVDD/2 at the bridge) and a wrong code both count. The step testbench also prints encoder_edge_ps, the time from the CLK rise at the pin to T1 crossing DVDD/2 at the flip-flop input (the earlier of the step up and the step down), and early_lsb, the largest move of the output in LSB between the rise that registers a step and the fall that latches it.
 
-The gate-pair check (benches/gate_pairs.spice) reads the pairs as xdut.gpK and xdut.gnK. In fogs_dac they sit one level lower, in xdut.xcore, so both testbenches copy them under the shorter names before the check.
+The gate-pair check (benches/gate_pairs.spice) reads the pairs as xdut.gpK and xdut.gnK unless the testbench sets the paths gp_path and gn_path. In fogs_dac they sit one level lower, so both testbenches set them to xdut.xcore.gp and xdut.xcore.gn. The encoder check is benches/encoder_levels.spice, shared by both, and its count is the row function_encoder or step_encoder (0 at most).
 
 Results
 -------
