@@ -5,13 +5,16 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fogs import driver, gradient, linearity, positions, sequence  # noqa: E402
+from fogs import driver, gradient, linearity, model, positions, sequence  # noqa: E402
 
 SPICE = ROOT / "spice"
 LAYOUT = ROOT / "build/layout/fogs_array.gds"
+SLICE = ROOT / "benches/timing_slice.spice"
 LOAD_OHMS = 75
 SECOND_OUTPUT_VOLTS = 0.3
 SENSITIVITY_MV = 10.0
@@ -22,6 +25,18 @@ MARGIN_NODE = "q01pp"
 MARGIN_LINE = "IU1"
 
 ELEMENTS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
+
+# timing slice: the third and fourth CLK falls latch T1 and B0 to B3 on and then off.
+# Against a 5 ps largest step at slow, 20 ps moved the switching instants and edges by
+# less than 1 ps and the spread of the instants by 0.4 ps, for less than half the CPU time.
+SLICE_ELEMENTS = ["T1", "B0", "B1", "B2", "B3"]
+SLICE_STOP_S = 17.2e-9
+SLICE_STEP_S = 20e-12
+TIMED_FALLS = (2, 3)
+SETTLED_AFTER_S = 1.5e-9
+RAILS_BEFORE_S = 0.1e-9
+RAILS_AFTER_S = 1.5e-9
+STEERING_FLOOR = 0.01
 
 
 class BenchError(RuntimeError):
@@ -105,6 +120,12 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines += ["alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
                   "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
 
+    # IOUTP with every element off, taken off the probed source's current, so that a
+    # switch that feeds IOUTP in every state does not dilute the 10 mV check
+    if elements:
+        lines += [f"alter vsolo dc={len(ELEMENTS) + 1}", "op", "let positive = i(vsensep)",
+                  "echo probe baseline", "print positive"]
+
     # 10 mV more on every source finger of one unary source
     lines.append(f"alter vsolo dc={PROBE_ELEMENT}")
     lines += ["op", "let positive = i(vsensep)", "echo probe before", "print positive"]
@@ -118,16 +139,16 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, deck):
-    path = folder / "linearity.sp"
+def run_ngspice(folder, deck, name="linearity", marker="converged"):
+    path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / "linearity.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(Error|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|no such vector", line, re.I)]
-    if done.returncode or problems or "converged" not in log:
-        raise BenchError(f"ngspice failed in {folder}/linearity.log: {(problems or ['exit code %d' % done.returncode])[0]}")
+    if done.returncode or problems or marker not in log:
+        raise BenchError(f"ngspice failed in {folder}/{name}.log: {(problems or ['exit code %d' % done.returncode])[0]}")
     return log
 
 
@@ -148,11 +169,15 @@ def parse_margins(log):
     return float(found["source_margin"]), float(found["cascode_margin"])
 
 
-def parse_probe(log):
-    found = dict(re.findall(r"(?m)^probe (before|after|expected)\s+(?:positive|expected) = (\S+)$", log))
-    if set(found) != {"before", "after", "expected"}:
+def parse_probe(log, baseline=False):
+    """Probed current before and after the 10 mV, the expected change, and IOUTP with every element off."""
+    found = dict(re.findall(r"(?m)^probe (before|after|expected|baseline)\s+(?:positive|expected) = (\S+)$", log))
+    if not {"before", "after", "expected"} <= set(found):
         raise BenchError("the 10 mV probe did not print both currents and the expected change")
-    return float(found["before"]), float(found["after"]), float(found["expected"])
+    if baseline and "baseline" not in found:
+        raise BenchError("the 10 mV probe did not print IOUTP with every element off")
+    return (float(found["before"]), float(found["after"]), float(found["expected"]),
+            float(found["baseline"]) if baseline else 0.0)
 
 
 def array_origin(netlist_text, cell="fogs_array"):
@@ -255,8 +280,8 @@ def main(argv=None):
     if not mismatch:
         rowcol_codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
         rowcol_inl, _ = linearity.inl_dnl(rowcol_codes, rowcol, count=256)
-    before, after, expected = parse_probe(log)
-    sensitivity = (before - after) / before
+    before, after, expected, baseline = parse_probe(log, baseline=not arguments.array)
+    sensitivity = (before - after) / (before - baseline)
 
     if arguments.array:
         print(f"inl_gradient_lsb = {worst(inl):.6g}")
@@ -280,6 +305,8 @@ def main(argv=None):
     print(f"cascode_margin_v = {cascode_margin:.4g}")
     print(f"unit_output_mohm = {_unit_output_resistance(elements):.4g}")
     _write_elements(folder / "elements.csv", elements)
+    model_figures(folder, header, os.environ["SIGNOFF_NETLIST"], elements, codes, optimized,
+                  sine=os.environ.get("SIGNOFF_CORNER") == "slow")
 
     if check > SELF_CHECK:
         raise BenchError(f"element currents measured alone and in the sweep differ by {check:.3g} of themselves")
@@ -303,14 +330,142 @@ def _check_sensitivity(sensitivity, expected):
 
 
 def same_draw_error(elements, sweep):
-    """Largest relative difference between an element alone and the same state in the sweep."""
+    """Largest difference between an element alone and the same state in the sweep, relative to its share of the span.
+
+    The share is taken from the span, not from the element, so that an element that carries
+    no differential current still gives a figure.
+    """
     same_state = {"B0": 1, "B1": 2, "B2": 4, "B3": 8, "T1": 16}
+    step = (sweep[255] - sweep[0]) / 255
     worst = 0.0
     for element, code in same_state.items():
         alone = elements[(element, 0.0)][0] - sweep[0]
         swept = sweep[code] - sweep[0]
-        worst = max(worst, abs(alone - swept) / abs(swept))
+        worst = max(worst, abs(alone - swept) / (code * step))
     return worst
+
+
+def element_parameters(elements, sweep):
+    """Model currents and conductances from the element currents of this session.
+
+    A current is the element's differential step from code 0 of the sweep, so an element
+    whose switch steers nothing gets none.
+    """
+    steps = [elements[(element, 0.0)][0] - sweep[0] for element in ELEMENTS]
+    first = [elements[(element, 0.0)][1] for element in ELEMENTS]
+    second = [elements[(element, SECOND_OUTPUT_VOLTS)][1] for element in ELEMENTS]
+    conductance = model.conductances(first, second, SECOND_OUTPUT_VOLTS, LOAD_OHMS)
+    return model.fit_currents(steps, conductance, LOAD_OHMS), conductance
+
+
+def slice_deck(header, netlist, currents):
+    parameters = " ".join(f"cur_{element.lower()}={current:.9e}" for element, current in zip(ELEMENTS, currents))
+    lines = ["timing slice of fogs_driver and fogs_switch", f".include {header}", f".include {netlist}",
+             f".param {parameters}", f".include {SLICE}", "",
+             ".control", "set num_threads=1", f"tran 5p {SLICE_STOP_S:g} 0 {SLICE_STEP_S:g}", "echo slice done",
+             "echo slice_dvdd $&dvdd", "set wr_singlescale", "set wr_vecnames",
+             "wrdata timing_slice.txt v(clk) " + " ".join(f"v({positive}) v({negative})" for positive, negative in
+                                                          (gate_names(element) for element in SLICE_ELEMENTS))
+             + " " + " ".join(f"i(vsense_{element.lower()})" for element in SLICE_ELEMENTS),
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_slice(path):
+    """Time and the named columns that wrdata wrote with one time scale and a header."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != len(names) or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
+    return data[:, 0], {name.lower(): data[:, index] for index, name in enumerate(names) if index}
+
+
+def slice_timing(times, waves, dvdd, currents, steering):
+    """Switching instant (CLK fall to gate-pair crossing) and 10 to 90 % output edge of each timed element.
+
+    Each figure is the mean of the rising and the falling edge.
+    """
+    falls = []
+    for _ in range(max(TIMED_FALLS) + 1):
+        falls.append(model.crossing(times, waves["v(clk)"], dvdd / 2, falls[-1] + 1e-12 if falls else 0.0, rising=False))
+    if falls[-1] + RAILS_AFTER_S > times[-1]:
+        raise BenchError(f"the last timed CLK fall at {falls[-1] * 1e9:.3f} ns leaves too little of the transient")
+
+    delays, edges = {}, {}
+    for element in SLICE_ELEMENTS:
+        positive, negative = (waves[f"v({name.lower()})"] for name in gate_names(element))
+        output = waves[f"i(vsense_{element.lower()})"]
+        index = ELEMENTS.index(element)
+        found_delays, found_edges = [], []
+        for order, fall in enumerate(falls[number] for number in TIMED_FALLS):
+            on = order == 0
+            for instant, state in ((fall - RAILS_BEFORE_S, not on), (fall + RAILS_AFTER_S, on)):
+                low, high = (positive, negative) if state else (negative, positive)
+                if np.interp(instant, times, low) > 0.1 * dvdd or np.interp(instant, times, high) < 0.9 * dvdd:
+                    raise BenchError(f"the gate pair of {element} is not within 10 % of its rails "
+                                     f"at {instant * 1e9:.3f} ns in the timing slice")
+            found_delays.append(model.crossing(times, positive - negative, 0.0, fall) - fall)
+            if steering[index]:
+                step = abs(np.interp(fall + SETTLED_AFTER_S, times, output) - np.interp(fall, times, output))
+                if step < 0.5 * currents[index]:
+                    raise BenchError(f"{element} moved its output by {step * 1e6:.3g} uA in the timing slice, "
+                                     f"fed with {currents[index] * 1e6:.3g} uA")
+                found_edges.append(model.edge_10_90(times, output, fall, fall + SETTLED_AFTER_S))
+        delays[element] = float(np.mean(found_delays))
+        if found_edges:
+            edges[element] = float(np.mean(found_edges))
+    if not edges:
+        raise BenchError("no timed element steers current in the timing slice")
+    for element in SLICE_ELEMENTS:
+        if element not in edges:
+            edges[element] = float(np.mean(list(edges.values())))
+    return delays, edges
+
+
+def model_figures(folder, header, netlist, elements, codes, sweep, sine):
+    """Model parameters on this draw, the model's INL against the sweep's and, if asked, its SFDR."""
+    if not re.search(r"(?im)^\s*\.subckt\s+fogs_driver\s", Path(netlist).read_text()):
+        raise BenchError("the netlist holds no fogs_driver, which the timing slice needs")
+    currents, conductances = element_parameters(elements, sweep)
+    nominal = np.array([model.WEIGHTS[element] for element in ELEMENTS]) * (sweep[-1] - sweep[0]) / 510
+    steering = currents > STEERING_FLOOR * nominal
+    for element in np.array(ELEMENTS)[~steering]:
+        print(f"{element} carries no differential current, so the timing slice feeds it its nominal current "
+              f"and gives it the mean edge of the others")
+    feeds = np.where(steering, currents, nominal)
+
+    log = run_ngspice(folder, slice_deck(header, netlist, feeds), name="timing_slice", marker="slice done")
+    found = re.findall(r"(?m)^slice_dvdd (\S+)$", log)
+    if len(found) != 1:
+        raise BenchError("the timing slice did not print its DVDD")
+    dvdd = float(found[0])
+    times, waves = read_slice(folder / "timing_slice.txt")
+    delays, edges = slice_timing(times, waves, dvdd, feeds, steering)
+    unary = [element for element in ELEMENTS if element.startswith("T")]
+    binary = [element for element in SLICE_ELEMENTS if element.startswith("B")]
+    print(f"unary_delay_ps = {delays['T1'] * 1e12:.4g}")
+    print(f"binary_offset_ps = {max(abs(delays[element] - delays['T1']) for element in binary) * 1e12:.4g}")
+    print(f"unary_edge_ps = {edges['T1'] * 1e12:.4g}")
+    print(f"binary_edge_ps = {max(edges[element] for element in binary) * 1e12:.4g}")
+
+    parameters = [model.Element(element, current, conductance,
+                                delays["T1" if element in unary else element], edges["T1" if element in unary else element])
+                  for element, current, conductance in zip(ELEMENTS, currents, conductances)]
+    path = folder / "model_parameters.txt"
+    model.write_parameters(path, parameters, notes=[
+        f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
+        "currents and conductances from the element currents of the linearity session",
+        "delays and edges from the timing slice, T2 to T15 as T1"])
+
+    ramp = model.run(path, np.asarray(codes).astype(int), folder / "model_ramp")
+    print(f"model_inl_error_lsb = {model.inl_error_lsb(codes, ramp.settled, sweep):.4g}")
+    if sine:
+        record = model.run(path, linearity.sine_codes(model.SINE_CYCLES, model.SINE_SAMPLES), folder / "model_sine")
+        print(f"model_sfdr_dbc = {model.sfdr_dbc(record.bins):.4g}")
 
 
 def _unit_output_resistance(elements):
@@ -334,6 +489,6 @@ def _write_elements(path, elements):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, ValueError) as error:
+    except (BenchError, model.ModelError, ValueError) as error:
         print(f"{Path(__file__).name} failed: {error}", file=sys.stderr)
         sys.exit(1)

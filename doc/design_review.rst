@@ -24,7 +24,7 @@ Review of the plan
      - critical
      - Model currents and transistor INL taken from different decks see different mismatch draws, so the model agreement fails in most seeds.
      - One ngspice session on one circuit instance measures the element currents, the currents at a second output voltage and the 256-code sweep. It fails when an element measured alone and the same state in the sweep differ by more than 1e-4 of the element.
-     - Row element_self_check (linearity.element_check), and tests/test_linearity_bench.py, where element currents of one mismatch draw against the sweep of another must be refused. The model is not built yet.
+     - Row element_self_check (linearity.element_check), and tests/test_linearity_bench.py, where element currents of one mismatch draw against the sweep of another must be refused. Row model_inl compares the model built from those currents with the sweep of the same run.
    * - R3
      - major
      - A DC operating point leaves a symmetric latch at its metastable point, so both switches of a pair half conduct and full scale reads about half.
@@ -34,7 +34,7 @@ Review of the plan
      - major
      - A single latch on the falling edge is transparent while CLK is high, so the output moves after the rising edge and settling measured from the fall is negative.
      - Each element of fogs_driver is a master-slave flip-flop triggered on the falling edge.
-     - step testbench prints the falling edges that it measures from (step.edge_up_ns, step.edge_down_ns). The fast-corner function run with the encoder acting is not built yet.
+     - step testbench prints the falling edges that it measures from (step.edge_up_ns, step.edge_down_ns) and, with the encoder acting, early_lsb, the largest move of the output between the rise that registers a step and the fall that latches it (0.027 LSB at the fast corner, where the zero-delay encoder changes T 0.12 ns after the rise). Rows function and settling at every corner with the encoder acting.
    * - R5
      - major
      - The locked configuration is of kind models and judges no layout, so extracted rows would run on an array that no LVS matched.
@@ -54,7 +54,7 @@ Review of the plan
      - major
      - Sampling the model 16 times a period lets 10 ps of skew move the SFDR by 8 dB.
      - The model output is averaged over each sixteenth of a period from exact event times.
-     - tests/test_linearity.py, where one element 10 ps late moves the spur by the computed amount. The model itself is not built yet.
+     - model/fogs_dac.sv solves each load in closed form between breakpoints, and fogs/model.py takes each bin's average from the charge delivered in it. tests/test_model.py, where one element 10 ps late moves only its first bin, by the computed charge, and tests/test_linearity.py for the bin average of fogs/linearity.py.
    * - R9
      - minor
      - A quarter-size Sooch diode leaves the current source about 0.02 V of margin once the cascode's body effect is counted.
@@ -69,7 +69,7 @@ Review of the plan
      - minor
      - The thermometer formula reads R[3] for elements 13 to 15, which is X in SystemVerilog at code 0.
      - R[3] = 0 is stated.
-     - Not built yet (encoder and its exhaustive bench).
+     - The encoder testbench (row encoder_bench), exhaustive over the 256 codes with back-to-back changes, fails on any X or Z on T or B, and the planted fault encoder_low_row (R[-1] tied to 0) must fail it.
    * - R12
      - minor
      - At fast process, hot and low supply the lv threshold nears the 0.31 V full-scale output and the switches leave saturation.
@@ -120,12 +120,12 @@ Review of the layout, encoder and model plans
      - major
      - A unit missing from the 8 LSB source only brings the model's SFDR to about 55 dBc, and once the array is drawn a patch to its schematic no longer reaches any simulation.
      - The model fault goes into a block that stays schematic and must fail 50 dBc, such as both switches of the 8 LSB pair drained onto IOUTP in fogs_switch.
-     - Not built yet (model). The rule stands in the pending row model_fault.
+     - Fault switch_lsb_drained (tests/faults/switch_lsb_drained.patch) must fail sfdr. One run at slow on the patched tree gave 37.9 dBc, and the linearity testbench still ends normally under it, because its element self-check divides by the element's share of the span and its 10 mV probe subtracts the output with every element off.
    * - D3
      - major
      - A rising-edge output delay of 0.2 ns lets the flow accept encoder paths up to 4.8 ns, while the driver's master latch closes 2.3 ns after the rise at the slow corner.
      - The encoder's outputs are constrained to the falling edge of CLK (set_output_delay 0.2 -clock_fall).
-     - Not built yet (encoder and its flow). The rule stands in the pending row openroad_flow.
+     - flow/constraint.sdc, and fogs/flow.py, which fails the flow testbench unless every output is required 2.3 ns after the rise on the falling edge at both corners. Row setup_slack (0.99 ns, the RST_N recovery check; worst output T[9] 1.06 ns at slow).
    * - D4
      - major
      - The linearity testbench named array devices (xcs01pp, xcc01pp) for its saturation margins and 10 mV probe. Extraction renumbers every device and splits each four-finger source, so every linearity run would stop with "no such vector".

@@ -3,9 +3,10 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from fogs import driver, gradient, linearity, positions, sequence
+from fogs import driver, gradient, linearity, model, positions, sequence
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -182,3 +183,172 @@ def test_driver_resistances_follow_the_driver_document():
     assert driver.pull_up_ohms("T15") == 3793 and driver.pull_up_ohms("B0") == 7900
     with pytest.raises(ValueError, match="no driver for element T16"):
         driver.pull_up_ohms("T16")
+
+
+# model parameters and the timing slice
+
+def drained_b3(name):
+    """A draw in which B3's current reaches IOUTP in every state, as with its pair drained onto IOUTP."""
+    elements, sweep = draw(name)
+    step = sweep[8] - sweep[0]
+    sweep = {code: value - step * ((int(code) >> 3) & 1) for code, value in sweep.items()}
+    elements = dict(elements)
+    elements[("B3", 0.0)] = (sweep[0], elements[("B3", 0.0)][1])
+    return elements, sweep
+
+
+def test_element_with_no_differential_current_passes_the_self_check():
+    elements, sweep = drained_b3("nominal")
+    assert bench.same_draw_error(elements, sweep) < bench.SELF_CHECK
+
+
+def sweep_array(sweep):
+    return np.array([sweep[code] for code in range(256)])
+
+
+@pytest.mark.parametrize("name", ["nominal", "sample1"])
+def test_parameters_of_one_draw_give_its_inl(name):
+    elements, sweep = draw(name)
+    currents, conductances = bench.element_parameters(elements, sweep_array(sweep))
+    parameters = [model.Element(element, current, conductance, 2e-10, 1e-10)
+                  for element, current, conductance in zip(bench.ELEMENTS, currents, conductances)]
+    settled = model.settled_difference(linearity.element_states(np.arange(256)), parameters)
+    assert model.inl_error_lsb(np.arange(256), settled, sweep_array(sweep)) < 1e-4
+
+
+def test_parameters_of_another_draw_are_far_off():
+    elements, _ = draw("sample1")
+    _, sweep = draw("nominal")
+    currents, conductances = bench.element_parameters(elements, sweep_array(sweep))
+    parameters = [model.Element(element, current, conductance, 2e-10, 1e-10)
+                  for element, current, conductance in zip(bench.ELEMENTS, currents, conductances)]
+    settled = model.settled_difference(linearity.element_states(np.arange(256)), parameters)
+    assert model.inl_error_lsb(np.arange(256), settled, sweep_array(sweep)) > 0.15
+
+
+def test_drained_element_gets_no_current():
+    elements, sweep = draw("nominal")
+    intact, _ = bench.element_parameters(elements, sweep_array(sweep))
+    elements, sweep = drained_b3("nominal")
+    drained, _ = bench.element_parameters(elements, sweep_array(sweep))
+    assert abs(drained[18]) < 1e-4 * intact[18]
+    assert drained[:18] == pytest.approx(intact[:18], rel=1e-5)
+
+
+DVDD = 1.08
+FALLS = [0.55e-9, 5.55e-9, 10.55e-9, 15.55e-9]
+
+
+def slice_waves(delays, edges, currents, times=np.arange(0, 17.2e-9, 5e-12)):
+    """Synthetic slice: linear gate and output ramps centred on each element's crossing."""
+    clock = np.full(times.size, DVDD)
+    for fall in FALLS:
+        clock -= DVDD * np.clip((times - fall + 0.05e-9) / 0.1e-9, 0, 1)
+        clock += DVDD * np.clip((times - fall - 2.45e-9) / 0.1e-9, 0, 1)
+    waves = {"v(clk)": clock}
+    for element in bench.SLICE_ELEMENTS:
+        positive, negative = (name.lower() for name in bench.gate_names(element))
+        on_at, off_at = FALLS[2] + delays[element][0], FALLS[3] + delays[element][1]
+        on = np.clip((times - on_at) / 0.1e-9 + 0.5, 0, 1) - np.clip((times - off_at) / 0.1e-9 + 0.5, 0, 1)
+        waves[f"v({positive})"] = DVDD * (1 - on)
+        waves[f"v({negative})"] = DVDD * on
+        length = edges[element] / 0.8
+        output = (np.clip((times - on_at) / length + 0.5, 0, 1) - np.clip((times - off_at) / length + 0.5, 0, 1))
+        waves[f"i(vsense_{element.lower()})"] = currents[element] * output
+    return times, waves
+
+
+SLICE_DELAYS = {"T1": (230e-12, 234e-12), "B0": (238e-12, 240e-12), "B1": (235e-12, 235e-12),
+                "B2": (232e-12, 236e-12), "B3": (229e-12, 231e-12)}
+SLICE_EDGES = {"T1": 110e-12, "B0": 136e-12, "B1": 138e-12, "B2": 135e-12, "B3": 126e-12}
+SLICE_CURRENTS = {"T1": 16 * 15.686e-6, "B0": 15.686e-6, "B1": 2 * 15.686e-6, "B2": 4 * 15.686e-6, "B3": 8 * 15.686e-6}
+
+
+def feeds():
+    return np.array([SLICE_CURRENTS["T1"]] * 15 + [SLICE_CURRENTS[f"B{bit}"] for bit in range(4)])
+
+
+def test_slice_timing_of_known_ramps():
+    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS)
+    delays, edges = bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+    for element in bench.SLICE_ELEMENTS:
+        assert delays[element] == pytest.approx(np.mean(SLICE_DELAYS[element]), abs=0.01e-12), element
+        assert edges[element] == pytest.approx(SLICE_EDGES[element], abs=0.05e-12), element
+
+
+def test_element_that_steers_nothing_takes_the_mean_edge():
+    currents = dict(SLICE_CURRENTS, B3=0.0)
+    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, currents)
+    steering = np.ones(19, dtype=bool)
+    steering[18] = False
+    delays, edges = bench.slice_timing(times, waves, DVDD, feeds(), steering)
+    assert delays["B3"] == pytest.approx(230e-12, abs=0.01e-12)
+    assert edges["B3"] == pytest.approx(np.mean([SLICE_EDGES[e] for e in ["T1", "B0", "B1", "B2"]]), abs=0.05e-12)
+    with pytest.raises(bench.BenchError, match="B3 moved its output by 0 uA"):
+        bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+
+
+def test_gate_pair_off_its_rails_is_refused():
+    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS)
+    waves["v(gnb1)"] = np.minimum(waves["v(gnb1)"], 0.85 * DVDD)
+    with pytest.raises(bench.BenchError, match="gate pair of B1 is not within 10 % of its rails"):
+        bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+
+
+def test_short_slice_is_refused():
+    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS, times=np.arange(0, 16.5e-9, 5e-12))
+    with pytest.raises(bench.BenchError, match="leaves too little of the transient"):
+        bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+
+
+def test_slice_deck_carries_this_draw():
+    deck = bench.slice_deck("header.spice", "cells.spice", feeds())
+    assert deck.splitlines()[1:4] == [".include header.spice", ".include cells.spice",
+                                      ".param " + " ".join(f"cur_{element.lower()}={current:.9e}"
+                                                           for element, current in zip(bench.ELEMENTS, feeds()))]
+    assert f".include {bench.SLICE}" in deck
+    assert "tran 5p 1.72e-08 0 2e-11" in deck
+    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
+    assert wrdata.split()[2:] == ["v(clk)", "v(GP1)", "v(GN1)", "v(GPB0)", "v(GNB0)", "v(GPB1)", "v(GNB1)",
+                                  "v(GPB2)", "v(GNB2)", "v(GPB3)", "v(GNB3)", "i(vsense_t1)", "i(vsense_b0)",
+                                  "i(vsense_b1)", "i(vsense_b2)", "i(vsense_b3)"]
+
+
+def test_slice_template_uses_every_current_and_one_driver():
+    text = bench.SLICE.read_text()
+    for element in bench.ELEMENTS:
+        assert f"{{cur_{element.lower()}}}" in text
+    assert len(re.findall(r"(?m)^xdriver .*\n(\+.*\n)*.*fogs_driver$", text)) == 1
+    assert len(re.findall(r"(?m)^vsense_\w+ ", text)) == 5
+
+
+def test_garbled_slice_output_is_refused(tmp_path):
+    (tmp_path / "slice.txt").write_text("time v(clk)\n0 1.08\n1e-12 nan\n")
+    with pytest.raises(bench.BenchError, match="rows of"):
+        bench.read_slice(tmp_path / "slice.txt")
+    (tmp_path / "slice.txt").write_text("time v(clk)\n" + "0 1.08 3\n" * 200)
+    with pytest.raises(bench.BenchError, match="200 rows of 3 columns under 2 names"):
+        bench.read_slice(tmp_path / "slice.txt")
+    (tmp_path / "slice.txt").write_text("time v(clk)\n0 1.08\n1e-12 1.0x\n")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_slice(tmp_path / "slice.txt")
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_slice(tmp_path / "none.txt")
+
+
+def test_probe_baseline_is_taken_in_the_full_deck_only():
+    probe = [("X4", "vdvt_X4", 0.001)]
+    full = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"))
+    assert f"alter vsolo dc={len(bench.ELEMENTS) + 1}\nop\nlet positive = i(vsensep)\necho probe baseline" in full
+    assert full.index("echo probe baseline") < full.index("echo probe before")
+    array = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)
+    assert "probe baseline" not in array
+
+
+def test_probe_baseline_is_taken_off_the_probed_current():
+    log = "probe baseline\npositive = 1e-4\nprobe before\npositive = 3.5e-4\nprobe expected\nexpected = 0.02\n" \
+          "probe after\npositive = 3.45e-4\n"
+    assert bench.parse_probe(log, baseline=True) == (3.5e-4, 3.45e-4, 0.02, 1e-4)
+    assert bench.parse_probe(log) == (3.5e-4, 3.45e-4, 0.02, 0.0)
+    with pytest.raises(bench.BenchError, match="every element off"):
+        bench.parse_probe(log.replace("probe baseline", "probe nothing"), baseline=True)
