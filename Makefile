@@ -61,7 +61,12 @@ signoff:
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: generated layout cosim pytest signoff
+test: generated layout cosim pytest signoff datasheet
+
+# datasheet plots and tables from the last signoff run in build/signoff
+.PHONY: datasheet
+datasheet: array-plot
+	$(PYTHON) -m fogs.datasheet --run build/signoff
 
 # long mismatch run, by hand only. signoff sim exits 1 while the model rows are pending, so
 # its status is ignored and the summary fails instead on a seed without a value or over a limit.
