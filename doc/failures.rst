@@ -52,3 +52,23 @@ The mismatch summary reused the values of an earlier run
 --------------------------------------------------------
 
 ``make montecarlo`` first left benches/montecarlo.py's seed table inside signoff's output folder, so the next run was refused ("holds files that signoff did not write"), the refusal was ignored because signoff sim exits 1 while the model rows are pending, and the summary rewrote the table from the old values under the new command line. The target now empties the folder before it runs signoff, so a refused run leaves no values and the summary fails on the missing seeds.
+
+The encoder's gates were merged away by the SystemVerilog reader
+----------------------------------------------------------------
+
+With the flow's yosys-slang front end (SYNTH_HDL_FRONTEND = slang) the attribute keep_hierarchy on fogs_encoder_gate was dropped and every instance became a module of its own, so SYNTH_KEEP_MODULES named no module and synthesis stopped with "No such module: fogs_encoder_gate". The flow uses the default Verilog reader, which keeps the module, and fogs/flow.py fails unless each of the 19 outputs leaves through its own kept gate.
+
+The co-simulated encoder ran only once per session
+--------------------------------------------------
+
+The function and step testbenches started with an explicit ``op``, as every clocked testbench did. With d_cosim the Icarus simulation then ran during the operating point and refused the transient ("This VVP simulation has already run and can not be reused"), which ran with every encoder output at 0. Both testbenches now run the transient alone, whose own operating point stops the run when it fails, and the rows function_encoder and step_encoder count every element that is not at the rails of its code at a latching edge.
+
+An XSPICE device slowed the whole circuit
+-----------------------------------------
+
+Any XSPICE device lowers ngspice's truncation-error tolerance from 7 to 1 for the whole circuit, so the step testbench took 142 s instead of 98 s at the slow corner and the function testbench 540 s instead of 354 s. Both set ``xtrtol`` to 7, the value of every other testbench.
+
+The linearity testbench crashed under the planted switch fault
+--------------------------------------------------------------
+
+With both switches of the 8 LSB pair drained onto IOUTP, B3 moves no differential current. The element self-check divided by that step and the 10 mV probe read the drained current as part of the probed source, so the testbench stopped before it printed the model's SFDR, and a crash is no catch. The self-check now divides by the element's share of the span, the probe subtracts IOUTP with every element off, and the model gives B3 no current, so the fault reaches the row sfdr (37.9 dBc at slow).

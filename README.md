@@ -3,49 +3,70 @@
 FOGS is the transmit DAC macrocell of a broadband-modem SoC on IHP SG13G2. It is an 8-bit, 200 MS/s segmented current-steering DAC: the four most significant bits drive 15 unary sources of 16 LSB, each split into four quarter-cells placed symmetrically about both array axes and switched in the optimized permuting sequence, and the four least significant bits drive binary sources of 8, 4, 2 and 1 LSB. PMOS sources on the 3.3 V analog supply push 4 mA full scale differentially into two 75 ohm loads. Nothing is trimmed.
 
 ```
- T[15:1] B[3:0]  CLK
-        |         |
- +------v---------v------+   DVDD 1.2 V
- | fogs_driver           |   20 master-slave flip-flops on the falling CLK edge,
- | latched low-crossing  |   one clock buffer chain
- +-----------+-----------+
-             | GP[k] GN[k]
- +-----------v-----------+
- | fogs_switch           |   19 sg13_lv_pmos pairs, each n-well on its common source
- +---^---------------+---+
-     | IU[15:1] IB[3:0]  +--> IOUTP, IOUTN (75 ohm || 2 pF each)
+        D[7:0]  CLK  RST_N
+           |     |     |
+ +---------v-----v-----v---+   DVDD 1.2 V
+ | fogs_encoder            |   register on the CLK rise,
+ | two-level thermometer   |   sg13g2_stdcell
+ +------------+------------+
+              | T[15:1] B[3:0]
+ +------------v------------+
+ | fogs_driver             |   20 master-slave flip-flops on the falling CLK edge,
+ | latched low-crossing    |   one clock buffer chain
+ +------------+------------+
+              | GP[k] GN[k]
+ +------------v------------+
+ | fogs_switch             |   19 sg13_lv_pmos pairs, each n-well on its common source
+ +---^----------------+----+
+     | IU[15:1] IB[3:0] +--> IOUTP, IOUTN (75 ohm || 2 pF each)
  +---+---------+  +----------------+
  | fogs_array  |<-| fogs_bias      |<-- IREF 50 uA
  | 18 x 18     |  | VBP, VBC       |   AVDD 3.3 V
  +-------------+  +----------------+
 ```
 
-The thermometer encoder does not exist yet, so fogs_core brings T[15:1] and B[3:0] out as pins and the testbenches drive them from the code: unary source k is on when the upper nibble is k or more, because the array's placement carries the switching sequence.
+The encoder registers the code on the rising edge of CLK and decodes the upper nibble into the thermometer bits, and the driver's flip-flops take them on the following falling edge, so the output changes once a period after the falling edge. The array's placement carries the switching sequence, so unary source k is simply the one switched on at level k.
 
 ## Blocks
 
-Every block is one hand-written SPICE subcircuit under spice/. fogs_array is also drawn, by the klayout.db script layout/fogs_array.py, and every testbench simulates its extraction (capacitance only) with the schematics of the other blocks.
+Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array is also drawn, by the klayout.db script layout/fogs_array.py, and every testbench simulates its extraction (capacitance only) with the schematics of the other blocks. The encoder is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
 
 | Block | Topology | Devices |
 |---|---|---|
-| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
-| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
-| fogs_switch | differential PMOS current switches in saturation, minimum length | sg13_lv_pmos |
+| fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
 | fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
-| fogs_core | the four blocks wired, with estimated wire loads between them | |
+| fogs_switch | differential PMOS current switches in saturation, minimum length | sg13_lv_pmos |
+| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
+| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
+| fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
+| fogs_dac (spice/fogs_dac.spice) | fogs_core with the encoder acting through d_cosim and kit output buffers, for the clocked testbenches | |
 
-The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The switching sequence is described in doc/sequence.rst, the bias in doc/bias.rst, the drivers in doc/driver.rst and the drawn array in doc/array.rst. The layout places its quarter-cells from fogs/sequence_table.csv, and the testbenches read each source's position back from the GDS (fogs/positions.py). The corner crossings and the long mismatch run are in doc/corners.rst.
+The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The layout places its quarter-cells from that table, and the testbenches read each source's position back from the GDS (fogs/positions.py).
+
+The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in front of 19 element currents, their output conductances and switching instants, all measured by the linearity testbench on the same mismatch draw as its transistor sweep. The model gives the SFDR, which the specification asks of the model, and its INL is held against the transistors'.
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.rst | the reference manual: pins, operating conditions, timing, every row at every corner, noise, main curves and the area against INL yield |
+| doc/sequence.rst | the switching sequence |
+| doc/bias.rst, doc/driver.rst | the bias and the drivers |
+| doc/array.rst | the drawn array |
+| doc/encoder.rst, doc/cosimulation.rst | the encoder, its flow, and its co-simulation with the transistors |
+| doc/model.rst | the model and its parameters |
+| doc/corners.rst | the corner crossings and the long mismatch run |
+| doc/design_review.rst, doc/failures.rst | the review table and the design failures met on the way |
 
 ## Pins
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | AVDD | supply | 3.0 to 3.6 V | sources, bias |
-| DVDD | supply | 1.08 to 1.32 V | flip-flops, drivers |
+| DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
 | VSS | ground | 0 V | one ground for both supplies |
 | IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS |
-| CLK | input | DVDD levels, 200 MHz | sample clock, the flip-flops latch on its falling edge |
-| T[15:1], B[3:0] | input | DVDD levels | thermometer and binary code, stable at the falling edge |
+| D[7:0] | input | DVDD levels | straight binary code, registered on the CLK rise |
+| CLK | input | DVDD levels, 200 MHz | sample clock |
+| RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
 | IOUTP, IOUTN | output | 0 to 0.31 V | current outputs, IOUTP carries the code |
 
 ## Results
@@ -83,17 +104,17 @@ At the corner crossings outside CI (doc/corners.rst) every row of the testbenche
 
 ## Use
 
-The main job runs the whole circuit at the typical corner and prints its figures:
+The main job runs the whole circuit, encoder included, at the typical corner and prints its figures:
 
     make
 
-The tests build what is generated, check it against the committed copies, draw the array, run the Python tests and then `signoff run` on every configuration in signoff/, and print signoff/pending:
+The tests build what is generated and check it against the committed copies, draw the array, compile the encoder for the co-simulation, run the Python tests, then `signoff run` on every configuration in signoff/, print signoff/pending, and rebuild the datasheet's tables and plots from that run:
 
     make test
 
-`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists the rows not met yet and every part of the specification not built yet. One bench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png from it, and `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc.
+`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists what is not met yet. One testbench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png, `make cosim` compiles the encoder for d_cosim, `make datasheet` rewrites doc/datasheet_results.inc, doc/datasheet_yield.inc and the plots under doc/plots from the last run in build/signoff, and `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc. `flow/run.sh` runs the encoder's flow alone into build/flow.
 
-Python 3 with numpy, pytest and klayout, ngspice with the kit's OSDI models, KLayout's Python module for the layout ($PYTHON_EXE, or the klayout package) and GNU make are needed. .ci/run installs the Python packages into a virtual environment under build/venv and puts it first on PATH, so it works with an externally managed python3 and an empty HOME.
+Needed on the machine: ngspice with the kit's OSDI models and XSPICE's d_cosim for Icarus, Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit in $PDK_ROOT, KLayout's Python module ($PYTHON_EXE, or the klayout package), Python 3 and GNU make. .ci/run installs numpy, pytest, klayout and matplotlib into a virtual environment under build/venv and puts it first on PATH, so it works with an externally managed python3 and an empty HOME.
 
 ## Run time
 
