@@ -84,8 +84,9 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     lines += [f".include {path}" for path in includes]
     lines += [".option reltol=1e-6",
               "", "xbias AVDD 0 IREF VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
-              f"xswitch {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
-              "va AVDD 0 {vdd}", "iref IREF 0 50u", "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
+              f"xswitch DVDD {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
+              "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u",
+              "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
               "vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}", "voffp offp 0 0",
               "vsensen IOUTN loadn 0", f"rloadn loadn offn {LOAD_OHMS}", "voffn offn 0 0", ""]
 

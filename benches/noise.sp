@@ -5,7 +5,7 @@ FOGS output noise density at full scale, static circuit
 
 xbias AVDD 0 IREF VBP VBC fogs_bias
 xarray AVDD VBP VBC IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3 fogs_array
-xswitch IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3
+xswitch DVDD IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3
 + on on on on on on on on on on on on on on on on on on on
 + off off off off off off off off off off off off off off off off off off off
 + IOUTP IOUTN fogs_switch

@@ -14,7 +14,7 @@ vmeasi iref sinkd 0
 vmeasb avdd avddbias 0
 xbias avddbias 0 iref vbp vbc fogs_bias
 xarray avdd vbp vbc iu1 iu2 iu3 iu4 iu5 iu6 iu7 iu8 iu9 iu10 iu11 iu12 iu13 iu14 iu15 ib0 ib1 ib2 ib3 fogs_array
-xswitch iu1 iu2 iu3 iu4 iu5 iu6 iu7 iu8 iu9 iu10 iu11 iu12 iu13 iu14 iu15 ib0 ib1 ib2 ib3
+xswitch dvdd iu1 iu2 iu3 iu4 iu5 iu6 iu7 iu8 iu9 iu10 iu11 iu12 iu13 iu14 iu15 ib0 ib1 ib2 ib3
 + gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gpb0 gpb1 gpb2 gpb3
 + gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gnb0 gnb1 gnb2 gnb3
 + ioutp ioutn fogs_switch
@@ -86,7 +86,7 @@ set bias = $&bias
 set source_margin = $&source_margin
 set cascode_margin = $&cascode_margin
 
-save v(avdd) v(vbp) v(vbc) v(iref) i(vmeasp) v(xbias.nref) v(xbias.ncopy) v(xbias.kick) v(xbias.nku)
+save v(avdd) v(dvdd) v(vbp) v(vbc) v(iref) i(vmeasp) i(vd) v(xbias.nref) v(xbias.ncopy) v(xbias.kick) v(xbias.nku)
 + v(xarray.q01pp) v(xarray.q07mp) v(xarray.q10pm) v(xarray.q15mm) v(xarray.b3pp1) v(xarray.b0mp)
 + v(ioutp) v(ioutn) v(iu1) v(iu2) v(iu3) v(iu4) v(iu5) v(iu6) v(iu7) v(iu8) v(iu9) v(iu10)
 + v(iu11) v(iu12) v(iu13) v(iu14) v(iu15) v(ib0) v(ib1) v(ib2) v(ib3)
@@ -110,6 +110,7 @@ set ngates = ( gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15
 set worst_time = 0
 set worst_hv = 0
 set worst_lv = 0
+set worst_reverse = 0
 
 foreach run 1 2 3 4
   alterparam ta = $start_a[$run]
@@ -135,7 +136,7 @@ foreach run 1 2 3 4
     let hv = (hv + next + abs(hv - next)) / 2
   end
 
-  * lv gate-source, gate-well and drain-source
+  * lv gate-source and drain-source
   let lv = abs(v(ioutp) - v(iu1))
   foreach cell 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
     foreach other $pgates[$cell] $ngates[$cell] ioutp ioutn
@@ -144,9 +145,18 @@ foreach run 1 2 3 4
     end
   end
 
+  * lv gate, source and drain to the well on dvdd
+  foreach other $pgates $ngates $sources ioutp ioutn
+    let next = abs(v($other) - v(dvdd))
+    let lv = (lv + next + abs(lv - next)) / 2
+  end
+
+  * the wells forward-biased while dvdd is below the switch sources push current into dvdd
+  let reverse = 1e3 * vecmax(i(vd))
+
   let hv_max = vecmax(hv)
   let lv_max = vecmax(lv)
-  echo order $orders[$run]: settled in $&settle us, hv $&hv_max V, lv $&lv_max V
+  echo order $orders[$run]: settled in $&settle us, hv $&hv_max V, lv $&lv_max V, into dvdd $&reverse mA
   if settle > $worst_time
     set worst_time = $&settle
   end
@@ -156,11 +166,15 @@ foreach run 1 2 3 4
   if lv_max > $worst_lv
     set worst_lv = $&lv_max
   end
+  if reverse > $worst_reverse
+    set worst_reverse = $&reverse
+  end
 end
 
 echo time_us = $worst_time
 echo hv_vgs_max_v = $worst_hv
 echo lv_max_v = $worst_lv
+echo dvdd_reverse_ma = $worst_reverse
 echo bias_ua = $bias
 echo source_margin_v = $source_margin
 echo cascode_margin_v = $cascode_margin

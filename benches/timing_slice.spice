@@ -4,11 +4,11 @@
 .csparam dvdd={dvdd}
 
 * one fogs_switch fed with the element currents
-.subckt slice_switch AVDD GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10
+.subckt slice_switch AVDD DVDD GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10
 + GP11 GP12 GP13 GP14 GP15 GPB0 GPB1 GPB2 GPB3
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10
 + GN11 GN12 GN13 GN14 GN15 GNB0 GNB1 GNB2 GNB3 OUTP OUTN
-xswitch IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3
+xswitch DVDD IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3
 + GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GPB0 GPB1 GPB2 GPB3
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GNB0 GNB1 GNB2 GNB3
 + OUTP OUTN fogs_switch
@@ -107,23 +107,23 @@ xwgnb3 GNB3 0 cparasitic c=10f
 
 * T1 and every unary line on one switch, each binary line on a switch of its own, so that
 * each timed element is alone on its IOUTP; the lines not driven hold their pairs on IOUTN
-xslice_t1 AVDD GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10
+xslice_t1 AVDD DVDD GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10
 + GP11 GP12 GP13 GP14 GP15 DVDD DVDD DVDD DVDD
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10
 + GN11 GN12 GN13 GN14 GN15 0 0 0 0 OUTP_T1 OUTN_T1 slice_switch
-xslice_b0 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
+xslice_b0 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
 + DVDD DVDD DVDD DVDD DVDD GPB0 DVDD DVDD DVDD
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 GNB0 0 0 0 OUTP_B0 OUTN_B0 slice_switch
-xslice_b1 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
+xslice_b1 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
 + DVDD DVDD DVDD DVDD DVDD DVDD GPB1 DVDD DVDD
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 GNB1 0 0 OUTP_B1 OUTN_B1 slice_switch
-xslice_b2 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
+xslice_b2 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
 + DVDD DVDD DVDD DVDD DVDD DVDD DVDD GPB2 DVDD
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 GNB2 0 OUTP_B2 OUTN_B2 slice_switch
-xslice_b3 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
+xslice_b3 AVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD
 + DVDD DVDD DVDD DVDD DVDD DVDD DVDD DVDD GPB3
 + 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 GNB3 OUTP_B3 OUTN_B3 slice_switch

@@ -94,4 +94,4 @@ startup.source_margin_v    0.582     0.651     0.538     0.2 at least
 startup.cascode_margin_v   1.153     0.657     1.580     0.2 at least
 =========================  ========  ========  ========  ===========
 
-startup.time_us runs from the last supply reaching its final value to the last instant at which the IOUTP load current is outside 1 % of full scale. A run that ends outside the band prints 99. startup.hv_vgs_max_v covers every device of fogs_bias and the cascodes of six array cells (q01pp, q07mp, q10pm, q15mm, b3pp1, b0mp). startup.lv_max_v covers gate to source, gate to well and drain to source of all 38 switches.
+startup.time_us runs from the last supply reaching its final value to the last instant at which the IOUTP load current is outside 1 % of full scale. A run that ends outside the band prints 99. startup.hv_vgs_max_v covers every device of fogs_bias and the cascodes of six array cells (q01pp, q07mp, q10pm, q15mm, b3pp1, b0mp). startup.lv_max_v covers gate to source and drain to source of all 38 switches, and their gates, sources and drains against their wells on DVDD. startup.dvdd_reverse_ma is the largest current into DVDD, which the switch sources push through their wells while DVDD is below them. The table above was measured while the switch wells sat on their common sources, and the present switches are recorded in the corner crossings document (Switch saturation).

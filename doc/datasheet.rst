@@ -34,7 +34,7 @@ Block          Function
 =============  ==================================================================================
 fogs_encoder   input register and two-level thermometer decode, synthesised on sg13g2_stdcell
 fogs_driver    master-slave flip-flops on the falling CLK edge, drivers whose gate pairs cross low
-fogs_switch    differential PMOS current switches in saturation, one n-well per pair
+fogs_switch    differential PMOS current switches in saturation, n-wells on DVDD
 fogs_array     cascoded sg13_hv_pmos unit sources, 60 quarter-cells and the binary cells in a dummy ring
 fogs_bias      wide-swing cascode mirror of IREF with start-up, decoupled by cap_cmim
 =============  ==================================================================================

@@ -73,8 +73,8 @@ Review of the plan
    * - R12
      - minor
      - At fast process, hot and low supply the lv threshold nears the 0.31 V full-scale output and the switches leave saturation.
-     - Minimum-length switches, and the crossing is run before the corners close.
-     - The crossing runs recorded in doc/corners.rst and row switch_margin (fullscale.switch_margin_v, 0.05 V or more at the three corners). At ff and 125 C the threshold falls 8 mV below the full-scale output, which is not mended and stands on signoff/pending (switch_saturation_crossing).
+     - Minimum-length switches, and the crossing is run before the corners close. The n-well of every switch pair is tied to DVDD instead of its common source, so body effect raises the threshold, and the switches carry 0.75 um of width per LSB instead of 0.5 um, which lowers their sources and adds to the body effect.
+     - The crossing runs recorded in doc/corners.rst and row switch_margin (fullscale.switch_margin_v, 0.05 V or more at the three corners). At ff and 125 C with the low supplies the margin is 0.058 V, where the former switches fell 8 mV short. Row startup_lv_device takes every switch gate, source and drain against the well on DVDD.
 
 Second reading of the plan
 --------------------------
@@ -131,3 +131,38 @@ Review of the layout, encoder and model plans
      - The linearity testbench named array devices (xcs01pp, xcc01pp) for its saturation margins and 10 mV probe. Extraction renumbers every device and splits each four-finger source, so every linearity run would stop with "no such vector".
      - The margin devices and the probe fingers are chosen by their terminals, as the gradient is: a source finger by its gate on VBP between AVDD and its node, a cascode by its gate on VBC between the node and its drain line. The testbench prints the instances it used.
      - tests/test_linearity_bench.py on tests/cases/linearity_extracted_array.spice (renumbered single fingers, diffusions in either order), and rows source_margin, cascode_margin and gradient_sensitivity on the extracted array.
+
+Review of the switch change
+---------------------------
+
+The crossing at ff and 125 C moved the n-wells of fogs_switch from the common sources to DVDD and widened the switches. The plan ties each pair's well to its common source and budgets the lv gate to n-well voltage below 1.32 V, so the change was read against the same requirements once more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - major
+     - With each well on its common source the on switch's threshold falls to 0.292 V at ff and 125 C, below the 0.301 V full-scale output, so the switch leaves saturation at the top of the swing.
+     - Every well on DVDD, so body effect raises the threshold, and 0.75 um of width per LSB, which lowers the common source and adds to it. Wells on DVDD alone left 0.049 V.
+     - Row switch_margin at the three corners (0.18, 0.17 and 0.18 V), and runs S1 to S7 of the corner crossings document (0.058 V at ff, 125 C and the low supplies).
+   * - W2
+     - minor
+     - A switch gate at 0 V now has DVDD across its oxide, 1.32 V at the top of the range, which meets the plan's lv gate to n-well budget only at equality.
+     - None. Every lv PMOS of fogs_driver sees the same, and the process specification allows 1.65 V for sg13_lv devices at 125 C.
+     - Row startup_lv_device, which takes every switch gate, source and drain against DVDD in all four power-up orders.
+   * - W3
+     - minor
+     - While AVDD is up and DVDD is not, the common sources forward-bias the wells into DVDD.
+     - None in the circuit. The current stays below 0.03 mA in every power-up order and corner, and it flows only until DVDD is up.
+     - startup.dvdd_reverse_ma, printed by the startup testbench without a row (0.0027, 0.025 and 0.0038 mA at typical, slow and fast).
+   * - W4
+     - minor
+     - The drain junctions of the switches now face DVDD, so noise on DVDD reaches IOUTP and IOUTN, in common mode.
+     - None. The outputs are differential and the coupling is common to both.
+     - Not simulated, because every testbench holds DVDD ideal.

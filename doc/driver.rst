@@ -1,7 +1,7 @@
 fogs_driver
 ===========
 
-fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.15 and 0.21 DVDD at the three corners and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
+fogs_driver latches the thermometer and binary bits on the falling edge of CLK and drives the gate pairs of the 19 current switches in fogs_switch. Each element holds a static master-slave flip-flop of transmission-gate latches and two low-crossing drivers on DVDD. A driver pulls its gate line down fast and lets it rise slowly, so the gate pair of a switching element crosses between 0.13 and 0.21 DVDD at the three corners (run N) and both switches conduct at the crossing. The block is the subcircuit fogs_driver in spice/fogs_driver.spice. Its 20 elements are instances of the subcircuit fogs_driver_element in the same file, and it uses sg13_lv_nmos and sg13_lv_pmos only, plus two kit wire loads (cparasitic) on the clock spine.
 
 Topology
 --------
@@ -14,7 +14,7 @@ In the master, an input transmission gate writes node MASTER, and two inverters 
 
 GP is an inverter on SLAVE and GN an inverter on SLAVE_N, each with a pull-down about four times as wide as its pull-up. In a transition the falling gate line follows the rising slave node and falls from 90 to 10 % in 57 ps at typical. The rising gate line starts from the falling slave node at about the same time but takes 330 ps from 10 to 90 %, so the pair crosses low and the two switches are never off together.
 
-Every gate line carries its switch gate and the 10 fF wire load that fogs_core places between the blocks. The binary drivers are sized against that total, so they shrink much less than their switches, and every binary crossing stays within 5.3 ps of the mean unary one at the three corners. All devices have the minimum length, which keeps the binary and unary stages tracking across process, supply and temperature. The sizes depend on that wire estimate. Without the 10 fF loads the binary elements cross up to 34 ps before the unary ones and the highest crossing rises to 0.38 DVDD at typical (run W under Testbench), so the binary drivers must be sized again whenever the estimate changes.
+Every gate line carries its switch gate and the 10 fF wire load that fogs_core places between the blocks. The binary drivers are sized against that total, so they shrink much less than their switches. They were sized for switches of 0.5 um per LSB, where every binary crossing stayed within 5.3 ps of the mean unary one at the three corners. The present switches have 0.75 um per LSB, which loads the unary lines more, and the binary crossings now come up to 8.7 ps before the unary mean (Present switches, below). All devices have the minimum length, which keeps the binary and unary stages tracking across process, supply and temperature. The sizes depend on that wire estimate. Without the 10 fF loads the binary elements cross up to 34 ps before the unary ones and the highest crossing rises to 0.38 DVDD at typical (run W under Testbench), so the binary drivers must be sized again whenever the estimate changes.
 
 The 20th element is a dummy. Its input is tied to VSS, and its gate lines drive two PMOS gates of the unary switch size inside the block (source, drain and well on DVDD). It loads the clock like the others and never toggles.
 
@@ -62,12 +62,12 @@ Drivers per element class:
 ========  ============  ========  ========
 Element   Switch        wpd (um)  wpu (um)
 ========  ============  ========  ========
-T1..T15   8u, ng=4      2.2       0.5
-B3        4u, ng=2      1.3       0.32
-B2        2u            1         0.25
-B1        1u            0.85      0.21
-B0        0.5u          0.75      0.19
-dummy     8u, ng=4      2.2       0.5
+T1..T15   12u, ng=4     2.2       0.5
+B3        6u, ng=2      1.3       0.32
+B2        3u            1         0.25
+B1        1.5u          0.85      0.21
+B0        0.75u         0.75      0.19
+dummy     12u, ng=4     2.2       0.5
 ========  ============  ========  ========
 
 Clock chain and dummy load:
@@ -83,8 +83,8 @@ XCKN    n      10, ng=2        CK fall opens the slave PMOS gates
 XCKP    p      4, ng=2         CK rise is not critical
 XWCKN   wire   30 fF           CKN spine estimate
 XWCK    wire   30 fF           CK spine estimate
-XDLP    p      8, ng=4         dummy GP load, unary switch gate
-XDLN    p      8, ng=4         dummy GN load, unary switch gate
+XDLP    p      12, ng=4        dummy GP load, unary switch gate
+XDLN    p      12, ng=4        dummy GN load, unary switch gate
 ======  =====  ==============  =======================================================
 
 Testbench
@@ -98,7 +98,7 @@ The 5 ps step keeps a run near one minute of CPU time. Runs at slow and fast wit
 
 The corners are the project's. Typical is tt at 27 C with DVDD at 1.2 V. Slow is mos_ss, res_wcs and cap_wcs at 125 C with DVDD at 1.08 V. Fast is mos_ff, res_bcs and cap_bcs at -40 C with DVDD at 1.32 V.
 
-Every figure on this page comes from one of the runs below, made from the root of a clone of commit 4b2c983 with this testbench added, so on the schematic netlists of fogs_driver and fogs_switch of that commit. Each command also had ``--out`` with a folder of its own. The CPU time is that of the whole command under ``/usr/bin/time``.
+Every figure on this page comes from one of the runs below or from the runs N and N2 under Present switches. The runs below were made from the root of a clone of commit 4b2c983 with this testbench added, so on the schematic netlists of fogs_driver and fogs_switch of that commit, whose switches had 0.5 um of width per LSB and their wells on the common sources. Each command also had ``--out`` with a folder of its own. The CPU time is that of the whole command under ``/usr/bin/time``.
 
 ===  =======================================================================================  =======
 Run  Command                                                                                  CPU (s)
@@ -153,6 +153,37 @@ data input, charge per edge over DVDD (fF)       data_input_ff               7.6
 The gate-line times are those of the slowest line on either edge, timed from the CLK edge. The common-source rise is the voltage of a pair's common source at its crossing less its value 0.5 ns before the edge, the largest of all pairs. Off the rails is the largest distance of any gate line from its rail in the 3 ns before each measured edge, which covers the whole time that the master latch is open. A line more than 10 % of DVDD off its rail there, or a falling line still above 10 % of DVDD 0.9 ns after the edge, counts in gate_faults. gate_faults_op counts the pairs not within 10 % of their rails at the DC operating point and at the start of the transient. The power is the mean over the two periods from 5.55 to 15.55 ns. The input loads are the charge drawn through a rising edge divided by DVDD, over 2 ns for CLK and over 1 ns for a data input (the mean of the 19), and they are the loads in the port table.
 
 This page first quoted figures from scratch decks that were not kept. Every figure has been measured again by the runs above. Two definitions changed with it: the common-source rise was given as 80, 73 and 81 mV, and the gate lines were checked at two instants only.
+
+Present switches
+----------------
+
+The switches now have their n-wells on DVDD and 0.75 um of width per LSB, and the dummy loads have the new unary size (corner crossings document, Switch saturation). The drivers are unchanged. Run N repeats runs T, S and F on these netlists.
+
+===  ===============================================================================  =======
+Run  Command                                                                          CPU (s)
+===  ===============================================================================  =======
+N    ``signoff sim signoff/fogs.toml driver --corner typical,slow,fast -j 2``          120
+N2   ``signoff sim signoff/fogs.toml driver --corner typical,fast -j 2``, with the     79
+     unary default of fogs_driver_element at wpd=2.6u wpu=0.6u
+===  ===============================================================================  =======
+
+===============================================  ==========================  ==============  ==============  ==============
+Figure                                           Printed as                  Typical         Slow            Fast
+===============================================  ==========================  ==============  ==============  ==============
+clock to crossing, unary, D rising (ps)          delay_unary_rise_ps         159.8           242.0           110.3
+clock to crossing, unary, D falling (ps)         delay_unary_fall_ps         161.1           244.3           110.6
+clock to crossing, all elements (ps)             delay_min_ps, delay_max_ps  152.0 to 161.1  237.7 to 244.3  101.6 to 110.6
+skew between elements (ps)                       skew_ps                     8.48            5.17            8.69
+binary element against unary mean (ps)           binary_offset_ps            8.48            5.17            8.69
+highest crossing (fraction of DVDD)              crossing_max_fraction       0.183           0.167           0.206
+lowest crossing (V)                              crossing_min_v              0.163           0.150           0.174
+rising gate line, 10 to 90 % (ps)                gate_rise_time_ps           354             620             206
+rise of a switch common source at crossing (mV)  source_rise_mv              72              59              62
+gate lines beyond 10 % of DVDD                   gate_faults                 0               0               0
+DVDD power, every element toggling (mW)          dvdd_power_mw               0.296           0.242           0.359
+===============================================  ==========================  ==============  ==============  ==============
+
+The binary elements are the early ones at every corner. The output resistances of the drivers are those of the next section within 1 ohm. Wider unary output stages (run N2) moved the unary crossing by 0.5 ps at most, so they were not kept. The runs M1 to M4 and the crossings were not repeated on the present switches.
 
 Output resistance
 -----------------

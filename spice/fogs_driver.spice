@@ -71,6 +71,6 @@ XB0  DVDD VSS CK CKN B0  GPB0 GNB0 fogs_driver_element wpd=0.75u wpu=0.19u
 
 * dummy element
 XDUM DVDD VSS CK CKN VSS GP_DUMMY GN_DUMMY fogs_driver_element
-XDLP DVDD GP_DUMMY DVDD DVDD sg13_lv_pmos w=8u l=0.13u ng=4 $ same gate as a unary switch
-XDLN DVDD GN_DUMMY DVDD DVDD sg13_lv_pmos w=8u l=0.13u ng=4 $ same
+XDLP DVDD GP_DUMMY DVDD DVDD sg13_lv_pmos w=12u l=0.13u ng=4 $ same gate as a unary switch
+XDLN DVDD GN_DUMMY DVDD DVDD sg13_lv_pmos w=12u l=0.13u ng=4 $ same
 .ends

@@ -16,7 +16,7 @@ FOGS is the transmit DAC macrocell of a broadband-modem SoC on IHP SG13G2. It is
  +------------+------------+
               | GP[k] GN[k]
  +------------v------------+
- | fogs_switch             |   19 sg13_lv_pmos pairs, each n-well on its common source
+ | fogs_switch             |   19 sg13_lv_pmos pairs, n-wells on DVDD
  +---^----------------+----+
      | IU[15:1] IB[3:0] +--> IOUTP, IOUTN (75 ohm || 2 pF each)
  +---+---------+  +----------------+
@@ -35,7 +35,7 @@ Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array
 |---|---|---|
 | fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
 | fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
-| fogs_switch | differential PMOS current switches in saturation, minimum length | sg13_lv_pmos |
+| fogs_switch | differential PMOS current switches in saturation, minimum length, n-wells on DVDD so that body effect keeps the on switch saturated at ff and 125 C | sg13_lv_pmos |
 | fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
 | fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
 | fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
