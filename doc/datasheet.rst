@@ -134,12 +134,12 @@ Figure at typical, code 255                           Value
 ====================================================  =================
 differential output noise at 1 MHz                    10.8 nV/sqrt(Hz)
 differential output noise at 10 MHz                   3.52 nV/sqrt(Hz)
-differential output noise at 100 MHz                  1.92 nV/sqrt(Hz)
-output current noise at 10 MHz                        46.9 pA/sqrt(Hz)
-total output noise, 10 kHz to 1 GHz                   61.6 uV rms
+differential output noise at 100 MHz                  1.91 nV/sqrt(Hz)
+output current noise at 10 MHz                        47.0 pA/sqrt(Hz)
+total output noise, 10 kHz to 1 GHz                   61.1 uV rms
 ====================================================  =================
 
-The figures come from ``signoff sim signoff/fogs.toml noise --corner typical`` (benches/noise.sp). The density falls with frequency because the flicker noise of the current sources dominates below a few MHz. The two 75 ohm loads alone contribute 1.6 nV/sqrt(Hz). The noise testbench is not run in CI, because no row names it.
+The figures come from one run of ``signoff sim signoff/fogs.toml noise --corner typical`` (benches/noise.sp) at commit 89c538a, on the extracted array. The density falls with frequency because the flicker noise of the current sources dominates below a few MHz. The two 75 ohm loads alone contribute 1.6 nV/sqrt(Hz). The noise testbench is not run in CI, because no row names it.
 
 Drawn array
 -----------
