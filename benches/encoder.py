@@ -6,9 +6,11 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "benches/encoder_tb.sv", ROOT / "rtl/fogs_encoder.sv", ROOT / "model/fogs_dac.sv"]
-ELEMENTS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
-WEIGHTS = [16] * 15 + [1, 2, 4, 8]
+sys.path.insert(0, str(ROOT))
+
+from fogs import model  # noqa: E402
+
+SOURCES = [ROOT / "benches/encoder_tb.sv", ROOT / "rtl/fogs_encoder.sv", model.MODEL]
 UNIT_AMPS = 4e-3 / 255
 
 # any common switching instant and edge will do; the checks come 4.5 ns after the fall
@@ -18,10 +20,8 @@ TIMEOUT_S = 600
 
 
 def write_ideal_parameters(path):
-    lines = ["# ideal elements: binary weights of 4 mA / 255, no output conductance",
-             "# name current_a conductance_s delay_s edge_s"]
-    lines += [f"{name} {weight * UNIT_AMPS:.12e} 0 {DELAY_S:g} {EDGE_S:g}" for name, weight in zip(ELEMENTS, WEIGHTS)]
-    path.write_text("\n".join(lines) + "\n")
+    elements = [model.Element(name, model.WEIGHTS[name] * UNIT_AMPS, 0.0, DELAY_S, EDGE_S) for name in model.ELEMENTS]
+    model.write_parameters(path, elements, notes=["ideal elements: binary weights of 4 mA / 255, no output conductance"])
 
 
 class BenchError(RuntimeError):
