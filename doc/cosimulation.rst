@@ -81,7 +81,7 @@ The gate-pair check (benches/gate_pairs.spice) reads the pairs as xdut.gpK and x
 Results
 -------
 
-Each column comes from one run of the command in its table, from the project's root, on the files committed with this page, with ``--out`` to a folder of its own and timed with ``/usr/bin/time``. fogs_bias, fogs_switch, fogs_driver and sg13g2_buf_2 are simulated from their schematics, fogs_array from its extracted layout (capacitance only), and the encoder as zero-delay RTL in Icarus. No figure comes from the model.
+Each column comes from one run of the command in its table, from the project's root, on the files committed with this page before the switch wells moved to DVDD, with ``--out`` to a folder of its own and timed with ``/usr/bin/time``. fogs_bias, fogs_switch, fogs_driver and sg13g2_buf_2 are simulated from their schematics, fogs_array from its extracted layout (capacitance only), and the encoder as zero-delay RTL in Icarus. No figure comes from the model.
 
 =========================================================================  ======
 Figure of ``signoff sim signoff/fogs.toml function --corner slow``         Slow
@@ -105,7 +105,7 @@ gate_faults                                              0            0         
 CPU of the run (s)                                       100          98           93
 =======================================================  ===========  ===========  ===========
 
-The step runs were started with ``--corner typical``, ``--corner slow`` and ``--corner fast``. The settling times equal those of the step testbench that drives fogs_core directly (1.17, 1.24 and 1.13 ns), and function.error_lsb at the slow corner equals its 0.0075. The CPU times include the extraction of fogs_array. Before the encoder acted, one run at the slow corner took 371 s for function and 95 s for step.
+The step runs were started with ``--corner typical``, ``--corner slow`` and ``--corner fast``. On the present switches the CI run of commit 9c0f4a2 gave function.error_lsb 0.0086, 0.0065 and 0.0113 LSB and settling 1.187, 1.257 and 1.147 ns at typical, slow and fast, with encoder_faults and gate_faults 0, encoder_edge_ps unchanged and early_lsb 0.023, 0.024 and 0.028 LSB. The settling times equal those of the step testbench that drives fogs_core directly (1.17, 1.24 and 1.13 ns), and function.error_lsb at the slow corner equals its 0.0075. The CPU times include the extraction of fogs_array. Before the encoder acted, one run at the slow corner took 371 s for function and 95 s for step.
 
 What the co-simulation does not show
 ------------------------------------

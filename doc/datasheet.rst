@@ -85,10 +85,10 @@ D and RST_N valid before the rising edge    1.4 ns (arrival 3.6 ns after the  en
 encoder to driver                           2.3 ns after the rising edge      encoder flow, falling-edge output constraint
                                             at most
 latency, registering rise to output         2.5 ns plus the switching delay   encoder and driver
-switching delay after the CLK fall          232 ps slow, 153 ps typical,      model parameters from the timing slice of the
-                                            105 ps fast (unary, T1)           linearity testbench
-output edge, 10 to 90 %                     111 ps slow, 76 ps typical,       as above
-                                            70 ps fast
+switching delay after the CLK fall          241 ps slow, 159 ps typical,      model parameters from the timing slice of the
+                                            109 ps fast (unary, T1)           linearity testbench, without mismatch
+output edge, 10 to 90 %                     118 ps slow, 101 ps typical,      as above
+                                            90 ps fast
 settling to 0.5 LSB after the CLK fall      see the results table (settling)  step testbench with the encoder acting
 ==========================================  ================================  ===============================================
 
@@ -97,11 +97,11 @@ The encoder and the flow are described in the fogs_encoder document, the co-simu
 Results
 -------
 
-The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures come from the run named in the README under Results, and ``make datasheet`` writes this table and the plots below from that run's folder (build/signoff).
+The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures, the timing above and the plots below come from one run of ``.ci/run`` in a fresh clone of commit 9c0f4a2 (``make test``), whose last step, ``make datasheet``, wrote this table and the plots from that run's folder build/signoff.
 
 .. include:: datasheet_results.inc
 
-Stretch rows are printed and gate nothing. fogs_array has a configuration of its own (signoff/fogs_array.toml) with DRC, LVS and the row array_inl_gradient. The encoder rows are judged once, at no corner, because the encoder testbench runs in Icarus and the flow times its own slow and fast corners.
+Stretch rows are printed and gate nothing. fogs_array has a configuration of its own (signoff/fogs_array.toml) with DRC, LVS and the row array_inl_gradient. The encoder rows are judged once, at no corner, and stand in the Typical column, because the encoder testbench runs in Icarus and the flow times its own slow and fast corners.
 
 Static linearity
 ----------------
@@ -157,6 +157,6 @@ The curve comes from the model's DC equation, the one that fogs_dac_core evaluat
 
 .. include:: datasheet_yield.inc
 
-The chosen unit of 3.88 um by 1.27 um is sized for 0.7 % current deviation, so every draw meets the INL limit with a margin of more than 2. The 64-seed run of the transistors on the extracted array at typical (corner crossings document, Long mismatch run) gave INL 0.118 LSB on average, standard deviation 0.028 LSB, worst 0.175 LSB, which the model's draws at the chosen unit match within their spread.
+The chosen unit of 3.88 um by 1.27 um is sized for 0.7 % current deviation, so every draw meets the INL limit with a margin of more than 2. The 64-seed run of the transistors on the extracted array at typical (corner crossings document, Long mismatch run, made before the switch wells moved to DVDD, which leaves the element currents of the static sweep unchanged) gave INL 0.118 LSB on average, standard deviation 0.028 LSB, worst 0.175 LSB, which the model's draws at the chosen unit match within their spread.
 
 The reference design of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 4, sizes its sources for the good-die yield, the product of the INL yield and the die yield of its area, and finds the best good-die yield near 0.2 % current deviation, where its INL yield is below the 99.8 % that 0.12 % would give. That paper's die yield needs a defect density, which this datasheet does not have for SG13G2, so only the INL yield is plotted. For FOGS the array is a small part of the die, and the INL yield stays at 100 % down to about a tenth of the chosen area, so the unit was kept at the size that the 0.7 % target gives.

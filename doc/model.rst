@@ -89,7 +89,7 @@ At the slow corner the testbench also runs the model on a sine of 205 cycles in 
 Results
 -------
 
-Every figure below comes from the model with parameters made by the linearity testbench on the extracted array (build/layout/fogs_array.gds, capacitance only) with the schematics of fogs_bias, fogs_switch and fogs_driver, gradient applied. The commands ran from the project root with ``--out`` in a folder of their own.
+Runs M1 to M4 were made before the switch wells moved to DVDD and the switches were widened (corner crossings document, Switch saturation). The CI run of commit 9c0f4a2 on the present switches gave model_inl_error_lsb 3.5e-6, 5.3e-6 and 3.4e-6 LSB at typical, slow and fast without mismatch (6.1e-6 LSB worst of 8 seeds), model_sfdr_dbc 68.01 dBc at slow without mismatch and 67.97 dBc worst of 8 seeds, and T1 delays of 159, 241 and 109 ps with edges of 101, 118 and 90 ps. The planted fault gave 37.89 dBc there, worst of 8 seeds. Every figure below comes from the model with parameters made by the linearity testbench on the extracted array (build/layout/fogs_array.gds, capacitance only) with the schematics of fogs_bias, fogs_switch and fogs_driver, gradient applied. The commands ran from the project root with ``--out`` in a folder of their own.
 
 ===  ===================================================================================================
 Run  Command

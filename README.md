@@ -71,36 +71,51 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit b938ad1 (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml). fogs_array is simulated from its extracted layout (capacitance only) and fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core. No figure comes from the model, which does not exist yet. Where a row draws mismatch, the figure is the worst of its 8 seeds.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 9c0f4a2 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function and step the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
 
-| Row | Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|---|
-| function_typical, function | function.error_lsb | 0.5 LSB | 0.0095 | 0.0075 | 0.0122 |
-| inl | linearity.inl_lsb, gradient and mismatch | 0.7 LSB | 0.175 | 0.151 | 0.197 |
-| dnl | linearity.dnl_lsb, gradient and mismatch | 0.5 LSB | 0.147 | 0.124 | 0.168 |
-| inl_gradient | linearity.inl_lsb, gradient alone | 0.2 LSB | 0.050 | 0.040 | 0.058 |
-| inl_gradient_rowcol | linearity.inl_rowcol_lsb, same array in row-column order | printed | 0.189 | 0.153 | 0.222 |
-| array_inl_gradient (signoff/fogs_array.toml) | array.inl_gradient_lsb, positions read from the layout | 0.2 LSB | 0.050 | 0.040 | 0.058 |
-| full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 |
-| settling | step.settling_ns | 4 ns | 1.17 | 1.24 | 1.13 |
-| glitch (stretch) | glitch.area_pvs | 5 pV*s | 0.23 | 0.22 | 0.22 |
-| power | power.total_mw | 35 mW | 14.0 | | |
-| startup | startup.time_us | 5 us | 0.25 | 0.37 | 0.16 |
-| startup_hv_gate | startup.hv_vgs_max_v | 3.3 V | 2.33 | 2.55 | 2.15 |
-| startup_lv_device | startup.lv_max_v | 1.65 V | 1.15 | 1.05 | 1.26 |
-| source_margin | linearity.source_margin_v, Vsd above Vdsat | 0.2 V | 0.59 | 0.66 | 0.54 |
-| cascode_margin | linearity.cascode_margin_v, Vsd above Vdsat | 0.2 V | 1.32 | 0.78 | 1.80 |
-| switch_margin | fullscale.switch_margin_v, switch threshold above the full-scale output | 0.05 V | 0.121 | 0.121 | 0.101 |
-| element_self_check | linearity.element_check | 1e-4 | 1.6e-8 | 2.2e-8 | 1.6e-8 |
-| gradient_sensitivity | linearity.sensitivity_error_pct | 0.5 % | -0.03 | -0.02 | -0.04 |
+| Row | Figure | Limit | Typical | Slow | Fast | Source |
+|---|---|---|---|---|---|---|
+| function_typical | function.error_lsb | at most 0.5 LSB | 0.008591 |  |  | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| function | function.error_lsb | at most 0.5 LSB | 0.008591 | 0.00646 | 0.01132 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| inl | linearity.inl_lsb, worst of 8 seeds | at most 0.7 LSB | 0.1745 | 0.1506 | 0.1967 | extracted array, schematic bias and switches |
+| dnl | linearity.dnl_lsb, worst of 8 seeds | at most 0.5 LSB | 0.1468 | 0.1241 | 0.1678 | extracted array, schematic bias and switches |
+| inl_gradient | linearity.inl_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
+| inl_gradient_rowcol (stretch) | linearity.inl_rowcol_lsb | printed | 0.1887 | 0.1532 | 0.2215 | extracted array, schematic bias and switches |
+| model_inl | linearity.model_inl_error_lsb, worst of 8 seeds | at most 0.15 LSB | 4.175e-06 | 6.143e-06 | 4.23e-06 | model against the extracted array, same draw |
+| sfdr | linearity.model_sfdr_dbc, worst of 8 seeds | at least 50 dBc |  | 67.97 |  | model, parameters from the extracted array |
+| sfdr_stretch (stretch) | linearity.model_sfdr_dbc, worst of 8 seeds | at least 56 dBc |  | 67.97 |  | model, parameters from the extracted array |
+| full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 | extracted array, schematic bias, switches and drivers |
+| settling | step.settling_ns | at most 4 ns | 1.187 | 1.257 | 1.147 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| glitch (stretch) | glitch.area_pvs | at most 5 pV*s | 0.2438 | 0.2521 | 0.2342 | extracted array, schematic bias, switches and drivers |
+| power | power.total_mw | at most 35 mW | 14.01 |  |  | extracted array, schematic bias, switches and drivers |
+| startup | startup.time_us | at most 5 us | 0.2447 | 0.3639 | 0.1623 | extracted array, schematic bias, switches and drivers |
+| encoder_bench | encoder.failures | at most 0 | 0 |  |  | encoder RTL and model in Icarus |
+| flow_violations | flow.violations | at most 0 | 0 |  |  | encoder after the stock flow, slow and fast Liberty |
+| setup_slack | flow.setup_slack_ns | at least 0 ns | 0.9916 |  |  | encoder after the stock flow, slow and fast Liberty |
+| hold_slack | flow.hold_slack_ns | at least 0 ns | 2.501 |  |  | encoder after the stock flow, slow and fast Liberty |
+| function_gates | function.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| fullscale_gates | fullscale.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers |
+| step_gates | step.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| glitch_gates | glitch.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers |
+| power_gates | power.gate_faults | at most 0 | 0 |  |  | extracted array, schematic bias, switches and drivers |
+| element_self_check | linearity.element_check | at most 0.0001 | 4.79e-09 | 9.57e-09 | 3.19e-08 | extracted array, schematic bias and switches |
+| gradient_sensitivity | linearity.sensitivity_error_pct | -0.5 to 0.5 % | -0.03181 | -0.02206 | -0.04255 | extracted array, schematic bias and switches |
+| source_margin | linearity.source_margin_v | at least 0.2 V | 0.5851 | 0.6575 | 0.54 | extracted array, schematic bias and switches |
+| cascode_margin | linearity.cascode_margin_v | at least 0.2 V | 1.315 | 0.8 | 1.769 | extracted array, schematic bias and switches |
+| function_encoder | function.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| step_encoder | step.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| switch_margin | fullscale.switch_margin_v | at least 0.05 V | 0.1831 | 0.1673 | 0.1822 | extracted array, schematic bias, switches and drivers |
+| startup_hv_gate | startup.hv_vgs_max_v | at most 3.3 V | 2.331 | 2.551 | 2.154 | extracted array, schematic bias, switches and drivers |
+| startup_lv_device | startup.lv_max_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias, switches and drivers |
+| array_inl_gradient | array.inl_gradient_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
 
-Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails (rows function_gates, fullscale_gates, step_gates, glitch_gates and power_gates, all 0).
+Both verdicts of that run are SIGNOFF PASS. signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient. signoff/pending is empty.
 
-signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient on the extracted array between the schematic bias and switches. Its verdict in that run is SIGNOFF PASS. The verdict of signoff/fogs.toml is SIGNOFF OPEN, because the model rows (model_inl, sfdr) and the encoder rows stand on signoff/pending.
+Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails. function and step also count every encoder output that is not at the rails of its code at a latching edge (rows function_encoder and step_encoder).
 
-settling is specified with the encoder acting. The encoder does not exist yet, so the testbenches drive the flip-flops from the code, and signoff/pending says so. The configurations carry three planted faults, and every one is caught: a reference branch drawn at 3 unit widths (fails full_scale), a driver output wired to the wrong gate line (fails fullscale_gates), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (fails array_inl_gradient with 4.0 LSB, and LVS).
+The configurations carry five planted faults, and every one is caught in that run: a reference branch drawn at 3 unit widths (full_scale, 4.25 mA), a driver output wired to the wrong gate line (fullscale_gates, 2), R[-1] of the encoder tied to 0 (encoder_bench, 286 failures), both switches of the 8 LSB pair drained onto IOUTP (sfdr, 37.89 dBc), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (array_inl_gradient, and LVS).
 
-At the corner crossings outside CI (doc/corners.rst) every row of the testbenches run there is met, but at ff and 125 C the on switch's threshold falls 8 mV below the full-scale output, against a budget of 50 mV above it. That miss stands on signoff/pending.
+The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
 
 ## Use
 
@@ -118,20 +133,22 @@ Needed on the machine: ngspice with the kit's OSDI models and XSPICE's d_cosim f
 
 ## Run time
 
-One run of each testbench at the slow corner, timed with `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (`signoff/fogs_array.toml` for array), with the array extracted. The CPU in CI is that time multiplied by the runs, an estimate, because the nominal runs at typical and fast differ from slow. The whole of `.ci/run` was timed in a fresh clone with an empty HOME on this 8-core machine.
+CPU time of one run of each testbench at the slow corner with the array extracted, from `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (`signoff/fogs_array.toml` for array), or around the testbench's command in a folder that signoff prepared, as the column says. The CPU in CI is that time multiplied by the runs, an estimate, because the runs at typical and fast differ from slow. The whole of `.ci/run` was timed in the run of commit 9c0f4a2 above on this 8-core machine.
 
-| Testbench | Runs in CI | CPU for one run at slow | CPU in CI |
-|---|---|---|---|
-| linearity (38 operating points, two 256-code DC sweeps, gradient probe) | 3 without mismatch, 24 with | 195 s without mismatch, 98 s with (the row-column sweep is left out) | 49 min |
-| function (32 codes, 172 ns, whole circuit) | 3 | 371 s | 19 min |
-| fullscale (3 periods, whole circuit) | 3, and 6 more for the faults | 30 s | 4.5 min |
-| step (7 periods) | 3 | 95 s | 4.8 min |
-| glitch (7 periods) | 3 | 92 s | 4.6 min |
-| power (22 periods) | 1, at typical | 289 s | 4.8 min |
-| startup (operating point and four 7.2 us power-ups) | 3 | 92 s | 4.6 min |
-| array (gradient-alone sweeps of the extracted array) | 3, and 3 more for the fault | 76 s | 7.6 min |
-| DRC, LVS and extraction of fogs_array | 1 each | 12 s, 5 s, 5 s | 0.4 min |
-| driver (fogs_driver alone) | none, no row names it | 52 s | |
-| whole CI (`.ci/run`) | | | 104 min of CPU, 17.9 min of wall time |
+| Testbench | Runs in CI | CPU for one run at slow | Measured in | CPU in CI |
+|---|---|---|---|---|
+| linearity (38 operating points, 256-code DC sweeps, gradient probe, timing slice, model ramp, and the model's sine at slow) | 3 without mismatch, 24 with, 8 more for the fault switch_lsb_drained | 150 s without mismatch, 133 s with | model document, CPU time | 78 min |
+| function (32 codes, 172 ns, whole circuit with the encoder) | 3 | 354 s | encoder co-simulation document | 18 min |
+| fullscale (3 periods) | 3, and 6 more for two faults | 30 s | release of the drawn array, commit b938ad1 | 4.5 min |
+| step (7 periods, with the encoder) | 3 | 98 s | encoder co-simulation document | 4.9 min |
+| glitch (7 periods) | 3 | 92 s | release of the drawn array, commit b938ad1 | 4.6 min |
+| power (22 periods) | 1, at typical | 289 s | release of the drawn array, commit b938ad1 | 4.8 min |
+| startup (operating point and four 7.2 us power-ups) | 3 | 92 s | release of the drawn array, commit b938ad1 | 4.6 min |
+| encoder (Icarus, 1570 checks) | 1, and 1 for the fault encoder_low_row | 36 s | fogs_encoder document | 1.2 min |
+| flow (the encoder's stock OpenROAD flow and timing at slow and fast) | 1 | 82 s | fogs_encoder document | 1.4 min |
+| array (gradient-alone sweeps of the extracted array) | 3, and 3 more for the fault | 76 s | release of the drawn array, commit b938ad1 | 7.6 min |
+| DRC, LVS and extraction of fogs_array | 1 each | 12 s, 5 s, 5 s | this run | 0.4 min |
+| driver, noise | none, no row names them | 52 s, 10 s | fogs_driver document, datasheet | |
+| whole CI (`.ci/run`) | | | this run | 148 min of CPU, 29.4 min of wall time |
 
-The total stays within the 30 minutes of wall time on 8 cores. The extracted array holds 648 devices, one for every finger, against 288 in the schematic, where each quarter-cell is one device of four fingers, so every testbench that holds it takes two to three times as long as on the schematic. The function testbench is the longest single run.
+The figures of the older measurements were taken before the switch wells moved to DVDD or before the model was added, as their documents say. The whole run is within the 30 minutes of wall time on 8 cores, with little to spare. Its longest parts are the linearity testbench, whose 27 runs and 8 fault runs each hold the extracted array of 648 devices, and the function testbench, the longest single run. signoff runs the planted faults after the rows, so the 8 linearity runs of switch_lsb_drained add about 10 minutes of wall time at the end.
