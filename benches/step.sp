@@ -36,6 +36,9 @@ if element_down - register_down lt element_up - register_up
   let encoder_edge_ps = 1e12*(element_down - register_down)
 end
 echo encoder_edge_ps = $&encoder_edge_ps
+
+* linearize cannot carry the transient's scalars, so the edges come back from the shell variables
+unlet edge_up edge_down register_up register_down element_up element_down encoder_edge_ps
 linearize
 let edge_up = $edge_up
 let edge_down = $edge_down

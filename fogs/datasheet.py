@@ -84,39 +84,29 @@ def source_of(figure):
     return SOURCES[bench]
 
 
+def table_rows(rows, values):
+    """(row name, figure, limit, typical, slow, fast, source) of every row, as text."""
+    for row in rows:
+        found = values.get(row["name"], {})
+        cells = ["" if corner not in row.get("corners", CORNERS) else
+                 f"{worst(row, found[corner]):.4g}" if corner in found else "not run" for corner in CORNERS]
+        samples = f", worst of {row['samples']} seeds" if row.get("samples") else ""
+        yield (row["name"] + (" (stretch)" if row.get("stretch") else ""), row["figure"] + samples,
+               limit_text(row), *cells, source_of(row["figure"]))
+
+
 def results_table(rows, values):
     """The rows as an rst list-table, one column a corner."""
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 22 12 9 9 9 25", "",
-             "   * - Row", "     - Figure", "     - Limit", "     - Typical", "     - Slow", "     - Fast", "     - Source"]
-    for row in rows:
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        found = values.get(row["name"], {})
-        cells = []
-        for corner in CORNERS:
-            if corner not in row.get("corners", CORNERS):
-                cells.append("")
-            elif corner not in found:
-                cells.append("not run")
-            else:
-                cells.append(f"{worst(row, found[corner]):.4g}")
-        samples = f", worst of {row['samples']} seeds" if row.get("samples") else ""
-        lines += [f"   * - {name}", f"     - {row['figure']}{samples}", f"     - {limit_text(row)}"]
-        lines += [f"     - {cell}" for cell in cells]
-        lines.append(f"     - {source_of(row['figure'])}")
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 14 22 12 9 9 9 25", ""]
+    for fields in [("Row", "Figure", "Limit", "Typical", "Slow", "Fast", "Source"), *table_rows(rows, values)]:
+        lines += [f"   * - {fields[0]}"] + [f"     - {field}" for field in fields[1:]]
     return lines
 
 
 def markdown_table(rows, values):
     """The same rows as a markdown table, for the README."""
     lines = ["| Row | Figure | Limit | Typical | Slow | Fast | Source |", "|---|---|---|---|---|---|---|"]
-    for row in rows:
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        found = values.get(row["name"], {})
-        cells = ["" if corner not in row.get("corners", CORNERS) else
-                 f"{worst(row, found[corner]):.4g}" if corner in found else "not run" for corner in CORNERS]
-        samples = f", worst of {row['samples']} seeds" if row.get("samples") else ""
-        lines.append(f"| {name} | {row['figure']}{samples} | {limit_text(row)} | {' | '.join(cells)} | {source_of(row['figure'])} |")
-    return lines
+    return lines + [f"| {' | '.join(fields)} |" for fields in table_rows(rows, values)]
 
 
 def binding_seed(values, row, lowest=False, corner=None):

@@ -84,42 +84,19 @@ def test_missing_metric_fails(tmp_path):
         flow.figures(folder)
 
 
-def test_missing_corner_fails(tmp_path):
-    timing = edited("slack fast hold", "# slack fast hold")
-    with pytest.raises(FlowError, match="no slack for fast hold"):
-        flow.figures(work(tmp_path, timing=timing))
-
-
-def test_untimed_group_fails(tmp_path):
-    timing = edited("slack slow setup 9.915961385331684e-10", "slack slow setup 1e+30")
-    with pytest.raises(FlowError, match="no path was timed"):
-        flow.figures(work(tmp_path, timing=timing))
-
-
-def test_rising_edge_output_delay_fails(tmp_path):
-    # a rising-edge output delay of 0.2 ns requires the data at 4.8 ns
-    timing = edited("required slow T[9] 2.2999999682582484e-9 v", "required slow T[9] 4.8e-9 ^")
-    with pytest.raises(FlowError, match="T\\[9\\] at slow is required at 4.800 ns"):
-        flow.figures(work(tmp_path, timing=timing))
-
-
-def test_unconstrained_output_fails(tmp_path):
-    timing = edited("required fast B[2]", "# required fast B[2]")
-    with pytest.raises(FlowError, match="B\\[2\\] has no setup check at fast"):
-        flow.figures(work(tmp_path, timing=timing))
-
-
-def test_output_through_another_gate_fails(tmp_path):
-    timing = edited("unary\\[2\\].gate/_0_:", "unary\\[3\\].gate/_0_:")
-    with pytest.raises(FlowError, match="T\\[2\\] is driven through unary\\[3\\].gate"):
-        flow.figures(work(tmp_path, timing=timing))
-
-
-def test_merged_gate_fails(tmp_path):
-    # synthesis without the kept module leaves the binary bit on the register's output
-    timing = edited("binary\\[1\\].gate/_0_:sg13g2_a21o_1", "code\\[1\\]$_DFF_PN0_:sg13g2_dfrbpq_1")
-    with pytest.raises(FlowError, match="B\\[1\\] is driven through"):
-        flow.figures(work(tmp_path, timing=timing))
+# a rising-edge output delay of 0.2 ns requires the data at 4.8 ns; synthesis without the
+# kept module leaves the binary bit on the register's output
+@pytest.mark.parametrize("old, new, message", [
+    ("slack fast hold", "# slack fast hold", "no slack for fast hold"),
+    ("slack slow setup 9.915961385331684e-10", "slack slow setup 1e+30", "no path was timed"),
+    ("required slow T[9] 2.2999999682582484e-9 v", "required slow T[9] 4.8e-9 ^", r"T\[9\] at slow is required at 4.800 ns"),
+    ("required fast B[2]", "# required fast B[2]", r"B\[2\] has no setup check at fast"),
+    (r"unary\[2\].gate/_0_:", r"unary\[3\].gate/_0_:", r"T\[2\] is driven through unary\[3\].gate"),
+    (r"binary\[1\].gate/_0_:sg13g2_a21o_1", r"code\[1\]$_DFF_PN0_:sg13g2_dfrbpq_1", r"B\[1\] is driven through"),
+])
+def test_damaged_timing_report_fails(tmp_path, old, new, message):
+    with pytest.raises(FlowError, match=message):
+        flow.figures(work(tmp_path, timing=edited(old, new)))
 
 
 def test_unmatched_output_cells_fail(tmp_path):
