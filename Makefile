@@ -48,10 +48,10 @@ array-plot: layout
 # committed generated files must equal a fresh build
 generated:
 	rm -rf build/generated
-	mkdir -p build/generated
-	$(PYTHON) -m fogs.sequence --bits 4 --write build/generated/sequence_table.csv
+	mkdir -p build/generated/fogs
+	cd build/generated && PYTHONPATH=$(CURDIR) $(PYTHON) -m fogs.sequence --bits 4 --write fogs/sequence_table.csv
 	$(PYTHON) benches/stimulus.py --out build/generated/stimulus
-	cmp build/generated/sequence_table.csv fogs/sequence_table.csv
+	cmp build/generated/fogs/sequence_table.csv fogs/sequence_table.csv
 	diff -r build/generated/stimulus benches/stimulus
 
 pytest:
