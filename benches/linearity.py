@@ -24,7 +24,9 @@ PROBE_ELEMENT = 1
 MARGIN_NODE = "q01pp"
 MARGIN_LINE = "IU1"
 
-ELEMENTS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
+ELEMENTS = model.ELEMENTS
+ELEMENTS_FIRST = "elements_first.txt"
+ELEMENTS_SECOND = "elements_second.txt"
 
 # timing slice: the third and fourth CLK falls latch T1 and B0 to B3 on and then off.
 # Against a 5 ps largest step at slow, 20 ps moved the switching instants and edges by
@@ -107,12 +109,15 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines += [f"let source_margin = v(avdd) - v(xarray.{MARGIN_NODE}) - {device_vector(source, 'vdss')}",
                   f"let cascode_margin = v(xarray.{MARGIN_NODE}) - v({MARGIN_LINE.lower()}) - {device_vector(cascode, 'vdss')}",
                   "print source_margin cascode_margin"]
+
+    # every element alone, at both output voltages, as sweeps of the solo index. A sweep
+    # starts each point from the last solution, where an op would start from scratch; the
+    # last point of the first sweep has every element off, for the probe's baseline.
     if elements:
-        for offset in (0, SECOND_OUTPUT_VOLTS):
-            lines.append(f"alter voffp dc={offset}")
-            for index in range(1, len(ELEMENTS) + 1):
-                lines += [f"alter vsolo dc={index}", "op", "let difference = i(vsensep) - i(vsensen)",
-                          "let positive = i(vsensep)", f"echo element {index} {offset}", "print difference positive"]
+        for offset, name, last in ((0, ELEMENTS_FIRST, len(ELEMENTS) + 1), (SECOND_OUTPUT_VOLTS, ELEMENTS_SECOND, len(ELEMENTS))):
+            lines += [f"alter voffp dc={offset}", f"dc vsolo 1 {last} 1", "let difference = i(vsensep) - i(vsensen)",
+                      "let positive = i(vsensep)", "set wr_singlescale", "set wr_vecnames",
+                      f"wrdata {name} difference positive", "unset wr_singlescale", "unset wr_vecnames"]
         lines += ["alter voffp dc=0", "alter vsolo dc=0"]
     lines += ["dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)", "wrdata sweep_optimized.txt difference"]
 
@@ -120,12 +125,6 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     if rowcol:
         lines += ["alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
                   "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
-
-    # IOUTP with every element off, taken off the probed source's current, so that a
-    # switch that feeds IOUTP in every state does not dilute the 10 mV check
-    if elements:
-        lines += [f"alter vsolo dc={len(ELEMENTS) + 1}", "op", "let positive = i(vsensep)",
-                  "echo probe baseline", "print positive"]
 
     # 10 mV more on every source finger of one unary source
     lines.append(f"alter vsolo dc={PROBE_ELEMENT}")
@@ -153,14 +152,30 @@ def run_ngspice(folder, deck, name="linearity", marker="converged"):
     return log
 
 
-def parse_elements(log):
-    currents = {}
-    pattern = r"(?m)^element (\d+) (\S+)\s+difference = (\S+)\s+positive = (\S+)$"
-    for index, offset, difference, positive in re.findall(pattern, log):
-        currents[(ELEMENTS[int(index) - 1], float(offset))] = (float(difference), float(positive))
-    if len(currents) != 2 * len(ELEMENTS):
-        raise BenchError(f"{len(currents)} element currents in the log, not {2 * len(ELEMENTS)}")
-    return currents
+def read_elements(folder):
+    """Element currents alone at both output voltages, and IOUTP with every element off.
+
+    Returns {(element, offset): (difference, positive)} and the IOUTP current of the
+    last point of the first sweep.
+    """
+    currents, baseline = {}, None
+    for name, offset, count in ((ELEMENTS_FIRST, 0.0, len(ELEMENTS) + 1), (ELEMENTS_SECOND, SECOND_OUTPUT_VOLTS, len(ELEMENTS))):
+        path = Path(folder) / name
+        try:
+            header = path.read_text().splitlines()[0].split()
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+        except (OSError, IndexError, ValueError) as error:
+            raise BenchError(f"cannot read the element currents in {path}: {error}") from None
+        if header != ["v-sweep", "difference", "positive"] or data.shape != (count, 3) or not np.all(np.isfinite(data)):
+            raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
+                             f"not {count} rows of the solo index, difference and positive")
+        if not np.array_equal(data[:, 0], np.arange(1, count + 1)):
+            raise BenchError(f"{path} does not step the solo index from 1 to {count}")
+        for element, (difference, positive) in zip(ELEMENTS, data[:, 1:]):
+            currents[(element, offset)] = (float(difference), float(positive))
+        if count > len(ELEMENTS):
+            baseline = float(data[-1, 2])
+    return currents, baseline
 
 
 def parse_margins(log):
@@ -170,15 +185,12 @@ def parse_margins(log):
     return float(found["source_margin"]), float(found["cascode_margin"])
 
 
-def parse_probe(log, baseline=False):
-    """Probed current before and after the 10 mV, the expected change, and IOUTP with every element off."""
-    found = dict(re.findall(r"(?m)^probe (before|after|expected|baseline)\s+(?:positive|expected) = (\S+)$", log))
-    if not {"before", "after", "expected"} <= set(found):
+def parse_probe(log):
+    """Probed current before and after the 10 mV, and the expected change."""
+    found = dict(re.findall(r"(?m)^probe (before|after|expected)\s+(?:positive|expected) = (\S+)$", log))
+    if set(found) != {"before", "after", "expected"}:
         raise BenchError("the 10 mV probe did not print both currents and the expected change")
-    if baseline and "baseline" not in found:
-        raise BenchError("the 10 mV probe did not print IOUTP with every element off")
-    return (float(found["before"]), float(found["after"]), float(found["expected"]),
-            float(found["baseline"]) if baseline else 0.0)
+    return float(found["before"]), float(found["after"]), float(found["expected"])
 
 
 def array_origin(netlist_text, cell="fogs_array"):
@@ -281,7 +293,10 @@ def main(argv=None):
     if not mismatch:
         rowcol_codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
         rowcol_inl, _ = linearity.inl_dnl(rowcol_codes, rowcol, count=256)
-    before, after, expected, baseline = parse_probe(log, baseline=not arguments.array)
+    # IOUTP with every element off is taken off the probed source's current, so that a
+    # switch that feeds IOUTP in every state does not dilute the 10 mV check
+    elements, baseline = (None, 0.0) if arguments.array else read_elements(folder)
+    before, after, expected = parse_probe(log)
     sensitivity = (before - after) / (before - baseline)
 
     if arguments.array:
@@ -292,7 +307,6 @@ def main(argv=None):
         _check_sensitivity(sensitivity, expected)
         return
 
-    elements = parse_elements(log)
     check = same_draw_error(elements, dict(zip(codes, optimized)))
     print(f"inl_lsb = {worst(inl):.6g}")
     print(f"dnl_lsb = {worst(dnl):.6g}")

@@ -18,9 +18,15 @@ spec.loader.exec_module(bench)
 
 
 def draw(name):
-    elements = bench.parse_elements((CASES / f"linearity_slow_{name}_elements.txt").read_text())
-    codes, values = linearity.read_sweep(CASES / f"linearity_slow_{name}_sweep.txt")
+    elements, _ = bench.read_elements(CASES / f"linearity_slow_{name}")
+    codes, values = linearity.read_sweep(CASES / f"linearity_slow_{name}/sweep_optimized.txt")
     return elements, dict(zip(codes, values))
+
+
+def copy_case(name, tmp_path):
+    for path in (CASES / f"linearity_slow_{name}").iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    return tmp_path
 
 
 def test_one_draw_passes_the_self_check():
@@ -37,10 +43,32 @@ def test_two_draws_are_refused():
     assert bench.same_draw_error(elements, sweep) > bench.SELF_CHECK
 
 
-def test_short_element_list_is_refused():
-    text = (CASES / "linearity_slow_nominal_elements.txt").read_text()
-    with pytest.raises(bench.BenchError):
-        bench.parse_elements(text[: len(text) // 2])
+def test_short_element_list_is_refused(tmp_path):
+    folder = copy_case("nominal", tmp_path)
+    text = (folder / bench.ELEMENTS_SECOND).read_text()
+    (folder / bench.ELEMENTS_SECOND).write_text("\n".join(text.splitlines()[:10]) + "\n")
+    with pytest.raises(bench.BenchError, match="rows"):
+        bench.read_elements(folder)
+
+
+def test_garbled_element_list_is_refused(tmp_path):
+    folder = copy_case("nominal", tmp_path)
+    text = (folder / bench.ELEMENTS_FIRST).read_text()
+    (folder / bench.ELEMENTS_FIRST).write_text(text.replace("e-03", "e-O3", 1))
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_elements(folder)
+    (folder / bench.ELEMENTS_FIRST).unlink()
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.read_elements(folder)
+
+
+def test_elements_out_of_order_are_refused(tmp_path):
+    folder = copy_case("nominal", tmp_path)
+    lines = (folder / bench.ELEMENTS_FIRST).read_text().splitlines()
+    lines[1], lines[2] = lines[2], lines[1]
+    (folder / bench.ELEMENTS_FIRST).write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError, match="solo index"):
+        bench.read_elements(folder)
 
 
 def test_missing_probe_is_refused():
@@ -339,16 +367,19 @@ def test_garbled_slice_output_is_refused(tmp_path):
 def test_probe_baseline_is_taken_in_the_full_deck_only():
     probe = [("X4", "vdvt_X4", 0.001)]
     full = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"))
-    assert f"alter vsolo dc={len(bench.ELEMENTS) + 1}\nop\nlet positive = i(vsensep)\necho probe baseline" in full
-    assert full.index("echo probe baseline") < full.index("echo probe before")
+    assert f"dc vsolo 1 {len(bench.ELEMENTS) + 1} 1" in full
+    assert full.index(f"dc vsolo 1 {len(bench.ELEMENTS) + 1} 1") < full.index("echo probe before")
     array = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)
-    assert "probe baseline" not in array
+    assert "dc vsolo" not in array
 
 
-def test_probe_baseline_is_taken_off_the_probed_current():
-    log = "probe baseline\npositive = 1e-4\nprobe before\npositive = 3.5e-4\nprobe expected\nexpected = 0.02\n" \
-          "probe after\npositive = 3.45e-4\n"
-    assert bench.parse_probe(log, baseline=True) == (3.5e-4, 3.45e-4, 0.02, 1e-4)
-    assert bench.parse_probe(log) == (3.5e-4, 3.45e-4, 0.02, 0.0)
-    with pytest.raises(bench.BenchError, match="every element off"):
-        bench.parse_probe(log.replace("probe baseline", "probe nothing"), baseline=True)
+def test_probe_baseline_is_taken_off_the_probed_current(tmp_path):
+    folder = copy_case("nominal", tmp_path)
+    last = (folder / bench.ELEMENTS_FIRST).read_text().splitlines()[-1].split()
+    elements, baseline = bench.read_elements(folder)
+    assert baseline == float(last[2])
+    assert baseline < 1e-3 * elements[("T1", 0.0)][1]
+    log = "probe before\npositive = 3.5e-4\nprobe expected\nexpected = 0.02\nprobe after\npositive = 3.45e-4\n"
+    assert bench.parse_probe(log) == (3.5e-4, 3.45e-4, 0.02)
+    with pytest.raises(bench.BenchError, match="both currents"):
+        bench.parse_probe(log.replace("probe after", "probe nothing"))
