@@ -148,15 +148,19 @@ Drawn array
 
 fogs_array as drawn by layout/fogs_array.py: 18 x 18 slots of 6 um, the active 16 x 16 grid in four mirrored quadrants, and the dummy ring. The array document gives its wiring and budgets.
 
-Area against INL yield
-----------------------
+Area against yield
+------------------
 
 .. image:: plots/inl_yield.png
 
-The curve comes from the model's DC equation, the one that fogs_dac_core evaluates once every latched element has settled. Its element currents and conductances are those of the linearity testbench at typical without mismatch, so the gradient's systematic error is included. Every unit source of an element is then drawn with the relative deviation that the area equation gives for its gate area, from the kit's single-device coefficients for sg13_hv_pmos (4.5 mV um for the threshold and 0.4 % um for the current factor) at the unit's 0.6 V overdrive. The yield is the share of draws whose INL is 0.7 LSB or less.
+The curve comes from the model's DC equation, the one that fogs_dac_core evaluates once every latched element has settled. Its element currents and conductances are those of the linearity testbench at typical without mismatch, so the gradient's systematic error is included. Every unit source of an element is then drawn with the relative deviation that the area equation gives for its gate area, from the kit's single-device coefficients for sg13_hv_pmos (4.5 mV um for the threshold and 0.4 % um for the current factor) at the unit's 0.6 V overdrive. The INL yield is the share of draws whose INL is 0.7 LSB or less, the DNL yield the share whose DNL is 0.5 LSB or less, and the joint yield the share that meets both limits of the specification. DNL binds first at small areas, because the major carry of the binary segment at every multiple of 16 codes compares the unary source with the sum of the four binary ones, so the joint yield falls below the INL yield alone, by about 9 points at 0.2 um2.
 
 .. include:: datasheet_yield.inc
 
-The chosen unit of 3.88 um by 1.27 um is sized for 0.7 % current deviation, so every draw meets the INL limit with a margin of more than 2. The 64-seed run of the transistors on the extracted array at typical (corner crossings document, Long mismatch run, made before the switch wells moved to DVDD, which leaves the element currents of the static sweep unchanged) gave INL 0.118 LSB on average, standard deviation 0.028 LSB, worst 0.175 LSB, which the model's draws at the chosen unit match within their spread.
+The chosen unit of 3.88 um by 1.27 um is sized for 0.7 % current deviation, so every draw meets both limits with a margin of more than 2. The 64-seed run of the transistors on the extracted array at typical (corner crossings document, Long mismatch run, made before the switch wells moved to DVDD, which leaves the element currents of the static sweep unchanged) gave INL 0.118 LSB on average, standard deviation 0.028 LSB, worst 0.175 LSB, which the model's draws at the chosen unit match within their spread.
 
-The reference design of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 4, sizes its sources for the good-die yield, the product of the INL yield and the die yield of its area, and finds the best good-die yield near 0.2 % current deviation, where its INL yield is below the 99.8 % that 0.12 % would give. That paper's die yield needs a defect density, which this datasheet does not have for SG13G2, so only the INL yield is plotted. For FOGS the array is a small part of the die, and the INL yield stays at 100 % down to about a tenth of the chosen area, so the unit was kept at the size that the 0.7 % target gives.
+The reference design of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 4, sizes its sources for the good-die yield, the product of the INL yield and the die yield of its area, and finds the best good-die yield near 0.2 % current deviation, where its INL yield is below the 99.8 % that 0.12 % would give. That paper's die yield needs a defect density, which this datasheet does not have for SG13G2, so only the INL yield is plotted. For FOGS the array is a small part of the die. At 8 bits a 99.9 % joint yield needs about a ninth of the chosen area (the last line of the table above), and the unit is kept at the size that the 0.7 % target gives for three reasons:
+
+* The same unit serves the 10-bit variant. The random INL in LSB grows with the square root of the number of codes, so four times as many codes double it for the same deviation, and the 10-bit array needs about four times the 8-bit area for the same yield, about 2.2 um2 by that scaling, which the chosen unit still covers with margin.
+* The untrimmed error budget holds more than mismatch. The gradient leaves 0.04 to 0.06 LSB of INL and the corners move it further, so the random part is kept near a third of the 0.7 LSB limit in the worst of the CI seeds.
+* The source's length of 1.27 um at 0.6 V overdrive also sets its output resistance and flicker noise, and a ninth of the area would shorten it or raise its overdrive, and with it the cascode headroom at AVDD 3.0 V.

@@ -111,3 +111,30 @@ def test_results_table_says_what_was_not_run():
 def test_unknown_figure_has_no_source():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.source_of("nokit.figure")
+
+
+def test_missing_lsb_element_gives_a_dnl_of_one():
+    # B0 at zero: the endpoint line spans 254 units, and the step from code 1 to 2 is 2 units
+    elements = ideal_elements()
+    currents = [0.0 if element.name == "B0" else element.current for element in elements]
+    inl, dnl = inl_yield.static_figures(elements, currents)
+    assert dnl == pytest.approx(2 * 255 / 254 - 1, rel=1e-9)
+    assert inl < 1.0
+
+
+def test_joint_yield_counts_both_limits():
+    curve = inl_yield.yield_curve(ideal_elements(), [0.05, 0.2, 5.0], 200, 4.5e-3, 4e-3)
+    for point in curve:
+        assert point[4] <= min(point[2], point[3])
+    assert curve[-1][2:5] == (1.0, 1.0, 1.0)
+    assert curve[0][3] < curve[1][3]
+
+
+def test_area_for_joint_yield_lies_between_a_failing_and_a_passing_area():
+    a_vt, a_beta = 4.5e-3, 4e-3
+    area = inl_yield.area_for_joint_yield(ideal_elements(), 0.999, 2000, a_vt, a_beta, seed=3)
+    curve = inl_yield.yield_curve(ideal_elements(), [area / 3, area * 3], 2000, a_vt, a_beta, seed=3)
+    assert curve[0][4] < 0.999
+    assert curve[1][4] >= 0.999
+    with pytest.raises(ValueError, match="joint yield"):
+        inl_yield.area_for_joint_yield(ideal_elements(), 0.999, 200, a_vt, a_beta, seed=3, high_um2=1e-3, low_um2=1e-4)
