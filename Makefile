@@ -57,8 +57,17 @@ generated:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed once all are done
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/logs/signoff_$$name.status; \
+	  ( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/signoff_$$name.log; \
+	  [ "$$(cat build/logs/signoff_$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: generated layout cosim pytest signoff datasheet
