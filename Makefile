@@ -22,9 +22,12 @@ COSIM_VVP := build/cosim/fogs_encoder.vvp
 .PHONY: cosim
 cosim: $(COSIM_VVP)
 
+# the clock gate is the kit's own cell model, read in place
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 $(COSIM_VVP): rtl/fogs_encoder.sv benches/cosim/fogs_encoder_cosim.sv
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s fogs_encoder_cosim -o $@ $^
+	$(IVERILOG) -g2012 -s fogs_encoder_cosim -o $@ $^ -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v
 
 sizing:
 	$(PYTHON) -m fogs.sizing
@@ -89,3 +92,17 @@ montecarlo:
 	-$(MONTECARLO)
 	$(PYTHON) benches/montecarlo.py build/montecarlo --corners typical,slow --samples 64 \
 		--command "$(MONTECARLO)" --write doc/montecarlo.inc
+
+# whole circuit and the model on a 256-sample sine at typical, by hand only (35 to 55 CPU-minutes).
+# signoff sim exits 1 whenever a row of its bench fails, so its status is ignored; the
+# comparison then fails on a missing or partial run folder instead.
+SPECTRUM_RUN = build/spectrum
+
+.PHONY: spectrum
+spectrum: layout cosim
+	rm -rf $(SPECTRUM_RUN)
+	-$(SIGNOFF) sim $(CONFIG) linearity --corner typical --samples 0 --out $(SPECTRUM_RUN)/linearity
+	-$(SIGNOFF) sim benches/spectrum.toml spectrum --corner typical --out $(SPECTRUM_RUN)/circuit
+	$(PYTHON) benches/spectrum.py compare --circuit $(SPECTRUM_RUN)/circuit/spec/spectrum/typical \
+		--parameters $(SPECTRUM_RUN)/linearity/spec/linearity/typical/model_parameters.txt \
+		--plot doc/plots/model_spectrum.png --work $(SPECTRUM_RUN)/model

@@ -11,6 +11,8 @@ va AVDD 0 {vdd}
 * clock and data through 50 ohm, every input toggling each period
 vclk clk_source 0 pulse(0 {dvdd} 0.5n 0.1n 0.1n 2.4n 5n)
 rclk clk_source CLK 50
+vpd pd_source 0 0
+rpd pd_source PD 50
 vdata data_source 0 pulse(0 {dvdd} {0.5n+tdata} 0.1n 0.1n 4.9n 10n)
 rt1 data_source T1 50
 rt2 data_source T2 50
@@ -32,7 +34,7 @@ rb1 data_source B1 50
 rb2 data_source B2 50
 rb3 data_source B3 50
 
-xdut DVDD 0 CLK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
+xdut DVDD 0 CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
 + GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GPB0 GPB1 GPB2 GPB3
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GNB0 GNB1 GNB2 GNB3 fogs_driver
 

@@ -43,14 +43,32 @@ def count_failures(output):
     return counts[0] + model_errors
 
 
+def compile_messages(log):
+    """The compiler's messages, with the kit models' unsupported timing paths counted in one line."""
+    kept, dropped = [], 0
+    for line in log.splitlines():
+        if "sorry: ifnone with an edge-sensitive path is not supported" in line:
+            dropped += 1
+        else:
+            kept.append(line)
+    if dropped:
+        kept.append(f"iverilog: {dropped} edge-sensitive ifnone paths of the kit's cell models dropped (timing only)")
+    return "".join(line + "\n" for line in kept)
+
+
 def run(folder):
     simulation = folder / "encoder_tb.vvp"
     parameters = folder / "ideal_parameters.txt"
     write_ideal_parameters(parameters)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), *map(str, SOURCES)],
+    # the encoder's clock gate is the kit's own cell, from the kit's Verilog models
+    try:
+        cells = model.cell_models()
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(simulation), *map(str, SOURCES + cells)],
                               capture_output=True, text=True, timeout=TIMEOUT_S)
-    sys.stderr.write(compiled.stdout + compiled.stderr)
+    sys.stderr.write(compile_messages(compiled.stdout + compiled.stderr))
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed with exit status {compiled.returncode}")
 

@@ -9,11 +9,13 @@ module encoder_tb;
 
     logic       CLK = 1'b0;
     logic       RST_N;
+    logic       PD = 1'b0;
+    logic       FORMAT = 1'b0;
     logic [7:0] D = 8'd0;
     real        IOUTP, IOUTN, VOUTP, VOUTN;
 
     fogs_dac dut (
-        .CLK(CLK), .RST_N(RST_N), .D(D),
+        .CLK(CLK), .RST_N(RST_N), .PD(PD), .FORMAT(FORMAT), .D(D),
         .IOUTP(IOUTP), .IOUTN(IOUTN), .VOUTP(VOUTP), .VOUTN(VOUTN)
     );
 
@@ -23,17 +25,41 @@ module encoder_tb;
     int failures = 0;
     int checks = 0;
 
-    // code that T and B must show, and code that the outputs must carry; reset
-    // and the register edge are followed here from the testbench's own signals,
-    // which never move at a clock edge
+    // code that T and B must show, and code that the outputs must carry, followed here
+    // from the testbench's own signals, which never move at a clock edge. The register
+    // is cleared by RST_N and by PD, and the first rising edge after power-down
+    // registers code 0. The driver takes PD while CLK is low and latches nothing in
+    // power-down, where the outputs carry no current.
     int shown = 0;
     int carried = 0;
+    bit awake = 1'b0;
+    bit driver_enabled = 1'b1;
 
-    always @(posedge CLK or negedge RST_N)
-        shown = RST_N === 1'b1 ? D : 0;
+    function automatic int registered(logic [7:0] data, logic format);
+        return format ? data ^ 8'h80 : data;
+    endfunction
+
+    always @(posedge CLK)
+        if (PD !== 1'b1) begin
+            shown = RST_N === 1'b1 && awake ? registered(D, FORMAT) : 0;
+            awake = 1'b1;
+        end
+
+    always @(negedge RST_N)
+        shown = 0;
+
+    always @(posedge PD) begin
+        shown = 0;
+        awake = 1'b0;
+    end
+
+    always @(CLK or PD)
+        if (CLK === 1'b0)
+            driver_enabled = PD !== 1'b1;
 
     always @(negedge CLK)
-        carried = shown;
+        if (driver_enabled)
+            carried = shown;
 
     function automatic logic [18:0] elements(int code);
         logic [18:0] levels;
@@ -67,13 +93,16 @@ module encoder_tb;
     // IOUTP and IOUTN long after the last falling edge, so every edge has settled
     task automatic check_currents(string when);
         real positive, negative;
-        positive = carried * UNIT;
-        negative = (255 - carried) * UNIT;
+        string state;
+        if (PD === 1'b1) state = " in power-down";
+        else             state = "";
+        positive = PD === 1'b1 ? 0.0 : carried * UNIT;
+        negative = PD === 1'b1 ? 0.0 : (255 - carried) * UNIT;
         checks++;
         if (magnitude(IOUTP - positive) > TOLERANCE || magnitude(IOUTN - negative) > TOLERANCE) begin
             failures++;
-            $display("mismatch at %0t (%s), code %0d: IOUTP %.6e A IOUTN %.6e A, expected %.6e A and %.6e A",
-                     $realtime, when, carried, IOUTP, IOUTN, positive, negative);
+            $display("mismatch at %0t (%s), code %0d%s: IOUTP %.6e A IOUTN %.6e A, expected %.6e A and %.6e A",
+                     $realtime, when, carried, state, IOUTP, IOUTN, positive, negative);
         end
     endtask
 
@@ -82,13 +111,36 @@ module encoder_tb;
         check_currents(when);
     endtask
 
+    // the code that T and B must show, against what the testbench means to test
+    task automatic expect_shown(int code, string when);
+        checks++;
+        if (shown != code) begin
+            failures++;
+            $display("testbench at %0t (%s): follows code %0d, expected %0d", $realtime, when, shown, code);
+        end
+    endtask
+
     // one period from a rising edge: the checks come 0.5 ns before the falling
     // edge, which then latches what T and B show, and D moves 1 ns after that
-    // edge, as in the clocked testbenches of the macrocell
+    // edge, as in the clocked testbenches of the macrocell. RST_N, PD and FORMAT
+    // move with D, after the task returns.
     task automatic cycle(int code, string when);
         @(posedge CLK);
         #(CHECK_DELAY) check(when);
         #(DATA_DELAY - CHECK_DELAY) D = code;
+    endtask
+
+    // power-down for a number of periods with D moving through codes that are never
+    // shown, then the first period after exit, which registers code 0 whatever D is
+    task automatic power_down(int periods, int wake_code, int next_code, string when);
+        PD = 1'b1;
+        #1 check_elements({when, ", entry"});
+        for (int period = 0; period < periods; period++)
+            cycle(period % 2 ? 8'd0 : 8'd255, {when, ", asleep"});
+        cycle(wake_code, {when, ", asleep"});
+        PD = 1'b0;
+        cycle(next_code, {when, ", first period after exit"});
+        expect_shown(0, {when, ", first period after exit"});
     endtask
 
     int codes [256];
@@ -113,7 +165,7 @@ module encoder_tb;
         #(DATA_DELAY - CHECK_DELAY) RST_N = 1'b1;
         D = 8'd0;
 
-        // ascending ramp, then descending
+        // straight binary: ascending ramp, then descending
         for (int code = 1; code < 256; code++)
             cycle(code, "ascending ramp");
         for (int code = 254; code >= 0; code--)
@@ -142,6 +194,54 @@ module encoder_tb;
         #(DATA_DELAY - CHECK_DELAY) RST_N = 1'b1;
         for (int index = 129; index < 256; index++)
             cycle(codes[index], "permutation");
+
+        // power-down in mid-stream, straight binary
+        cycle(200, "before power-down");
+        power_down(6, 77, 131, "power-down");
+        cycle(9, "second period after exit");
+        expect_shown(131, "second period after exit");
+        for (int index = 0; index < 16; index++)
+            cycle(codes[index], "after power-down");
+
+        // two's complement: D[7] inverted at the register, so D from 128 up to 127
+        // steps through every code
+        FORMAT = 1'b1;
+        for (int code = 0; code < 256; code++)
+            cycle((code + 128) % 256, "two's complement ramp");
+        for (int index = 0; index < 256; index++)
+            cycle(codes[index], "two's complement permutation");
+
+        // power-down in two's complement, where the first code after exit is still
+        // code 0 and not mid-scale
+        power_down(5, 0, 0, "two's complement power-down");
+        cycle(250, "second period after exit");
+        expect_shown(128, "second period after exit");
+        for (int index = 16; index < 32; index++)
+            cycle(codes[index], "after power-down");
+
+        // reset taken and released in power-down
+        FORMAT = 1'b0;
+        cycle(180, "before reset in power-down");
+        PD = 1'b1;
+        cycle(255, "power-down before reset");
+        RST_N = 1'b0;
+        repeat (2) cycle(255, "reset in power-down");
+        RST_N = 1'b1;
+        power_down(2, 99, 60, "reset released in power-down");
+        cycle(33, "second period after exit");
+        expect_shown(60, "second period after exit");
+
+        // power-down taken in reset and left after it
+        RST_N = 1'b0;
+        cycle(140, "reset before power-down");
+        power_down(0, 140, 141, "power-down in reset");
+        cycle(142, "second period after exit");
+        expect_shown(0, "second period after exit, still in reset");
+        RST_N = 1'b1;
+        cycle(143, "first period after reset");
+        expect_shown(142, "first period after reset");
+        for (int index = 32; index < 48; index++)
+            cycle(codes[index], "after reset");
 
         // two more periods bring the last code to the outputs
         repeat (2) cycle(0, "flush");

@@ -4,7 +4,7 @@
 .csparam dvdd={dvdd}
 .csparam vdd={vdd}
 
-xdut AVDD DVDD 0 IREF CLK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 IOUTP IOUTN fogs_core
+xdut AVDD DVDD 0 IREF CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3 IOUTP IOUTN fogs_core
 
 * supplies
 va AVDD 0 {vdd}

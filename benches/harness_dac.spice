@@ -5,7 +5,7 @@
 .csparam dvdd={dvdd}
 .csparam vdd={vdd}
 
-xdut AVDD DVDD 0 IREF CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 IOUTP IOUTN fogs_dac
+xdut AVDD DVDD 0 IREF CLK RST_N PD FORMAT D0 D1 D2 D3 D4 D5 D6 D7 IOUTP IOUTN fogs_dac
 
 * supplies
 va AVDD 0 {vdd}

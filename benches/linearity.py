@@ -28,17 +28,36 @@ ELEMENTS = model.ELEMENTS
 ELEMENTS_FIRST = "elements_first.txt"
 ELEMENTS_SECOND = "elements_second.txt"
 
-# timing slice: the third and fourth CLK falls latch T1 and B0 to B3 on and then off.
-# Against a 5 ps largest step at slow, 20 ps moved the switching instants and edges by
-# less than 1 ps and the spread of the instants by 0.4 ps, for less than half the CPU time.
-SLICE_ELEMENTS = ["T1", "B0", "B1", "B2", "B3"]
+# timing slice: the third and fourth CLK falls latch every element on and then off.
+# Against a 20 ps largest step at slow, 50 ps moved the instants by 0.03 ps, the edges by
+# 0.8 ps and the glitch charges by 1.1 %, for 37 s of CPU time instead of 41 s.
 SLICE_STOP_S = 17.2e-9
-SLICE_STEP_S = 20e-12
+SLICE_STEP_S = 200e-12
 TIMED_FALLS = (2, 3)
 SETTLED_AFTER_S = 1.5e-9
+LEVEL_WINDOW_S = 0.3e-9
 RAILS_BEFORE_S = 0.1e-9
 RAILS_AFTER_S = 1.5e-9
 STEERING_FLOOR = 0.01
+
+# transistors against the model, one code a period latched at the fall of its period,
+# after two periods of code 0 that clock every latch
+TRANSIENT_CODES = [0, 0, 255, 0, 127, 128, 127]
+SETTLING_PERIODS = {"up": 2, "down": 3}
+GLITCH_PERIODS = {"up": 5, "down": 6}
+PERIOD_S = 5e-9
+DATA_DELAY_S = 1e-9
+TRANSIENT_STEP_S = 20e-12
+CHECK_BEFORE_S = 0.5e-9
+SPAN_TOLERANCE = 0.1
+
+
+# rough levels of the running bias's power-down logic, released after the first iterations.
+# Without them each operating point of the sessions at typical and fast took thousands of
+# iterations through gmin stepping.
+BIAS_NODESET = (".nodeset v(xbias.wake)={vdd} v(xbias.sleep)=1.5 v(xbias.release)={vdd} v(xbias.lowa)={vdd} "
+                "v(xbias.lowr)={vdd} v(xbias.lowb)=0 v(xbias.pass)={vdd-0.6} v(xbias.npass)={vdd} "
+                "v(xbias.dead)=0 v(xbias.kick)=0")
 
 
 class BenchError(RuntimeError):
@@ -84,8 +103,8 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     gn = " ".join(gate_names(element)[1] for element in ELEMENTS)
     lines = ["linearity of bias, array and switches", f".include {header}"]
     lines += [f".include {path}" for path in includes]
-    lines += [".option reltol=1e-6",
-              "", "xbias AVDD 0 IREF VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
+    lines += [".option reltol=1e-6", BIAS_NODESET,
+              "", "xbias AVDD DVDD 0 IREF 0 VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
               f"xswitch DVDD {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
               "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u",
               "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
@@ -102,7 +121,9 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines.append(f"b{negative.lower()} {negative.lower()}_drive 0 v={{dvdd}}*{condition}")
         lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {ohms}")
 
-    # each op opens a new plot, so the loops are written out
+    # every analysis starts from the state with every element on IOUTN, whose operating point
+    # converges at once. With an element on IOUTP an operating point from scratch took thousands
+    # of iterations through gmin stepping, so such states are reached by continuation only.
     lines += ["", ".control", "set num_threads=1", "op", "echo converged"]
     if margins:
         source, cascode = margins
@@ -110,12 +131,18 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
                   f"let cascode_margin = v(xarray.{MARGIN_NODE}) - v({MARGIN_LINE.lower()}) - {device_vector(cascode, 'vdss')}",
                   "print source_margin cascode_margin"]
 
-    # every element alone, at both output voltages, as sweeps of the solo index. A sweep
-    # starts each point from the last solution, where an op would start from scratch; the
-    # last point of the first sweep has every element off, for the probe's baseline.
+    # gm/Id of the probed source fingers, at code 0, where the cascode holds them at the
+    # operating point that they have with their element alone on IOUTP
+    lines.append("let conductance = " + " + ".join(device_vector(instance, "gm") for instance, _, _ in probe))
+    lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
+    lines += [f"let probe_expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "print probe_expected"]
+
+    # every element alone, at both output voltages, as sweeps of the solo index down from
+    # every element off, which is the probe's baseline
+    solo = len(ELEMENTS) + 1
     if elements:
-        for offset, name, last in ((0, ELEMENTS_FIRST, len(ELEMENTS) + 1), (SECOND_OUTPUT_VOLTS, ELEMENTS_SECOND, len(ELEMENTS))):
-            lines += [f"alter voffp dc={offset}", f"dc vsolo 1 {last} 1", "let difference = i(vsensep) - i(vsensen)",
+        for offset, name in ((0, ELEMENTS_FIRST), (SECOND_OUTPUT_VOLTS, ELEMENTS_SECOND)):
+            lines += [f"alter voffp dc={offset}", f"dc vsolo {solo} 1 -1", "let difference = i(vsensep) - i(vsensen)",
                       "let positive = i(vsensep)", "set wr_singlescale", "set wr_vecnames",
                       f"wrdata {name} difference positive", "unset wr_singlescale", "unset wr_vecnames"]
         lines += ["alter voffp dc=0", "alter vsolo dc=0"]
@@ -126,15 +153,12 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines += ["alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
                   "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
 
-    # 10 mV more on every source finger of one unary source
-    lines.append(f"alter vsolo dc={PROBE_ELEMENT}")
-    lines += ["op", "let positive = i(vsensep)", "echo probe before", "print positive"]
-    lines.append("let conductance = " + " + ".join(device_vector(instance, "gm") for instance, _, _ in probe))
-    lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
-    lines += [f"let expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "echo probe expected", "print expected"]
+    # 10 mV more on every source finger of one unary source, its element alone on IOUTP
+    probe_sweep = [f"dc vsolo {solo} {PROBE_ELEMENT} {PROBE_ELEMENT - solo}", "let positive = i(vsensep)"]
+    lines += probe_sweep + ["let probe_before = positive[1]", "print probe_before"]
     for _, source, volts in probe:
         lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
-    lines += ["op", "let positive = i(vsensep)", "echo probe after", "print positive"]
+    lines += probe_sweep + ["let probe_after = positive[1]", "print probe_after"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -156,10 +180,12 @@ def read_elements(folder):
     """Element currents alone at both output voltages, and IOUTP with every element off.
 
     Returns {(element, offset): (difference, positive)} and the IOUTP current of the
-    last point of the first sweep.
+    point with every element off at the first output voltage. Each file steps the solo
+    index down from every element off to the first element.
     """
+    count = len(ELEMENTS) + 1
     currents, baseline = {}, None
-    for name, offset, count in ((ELEMENTS_FIRST, 0.0, len(ELEMENTS) + 1), (ELEMENTS_SECOND, SECOND_OUTPUT_VOLTS, len(ELEMENTS))):
+    for name, offset in ((ELEMENTS_FIRST, 0.0), (ELEMENTS_SECOND, SECOND_OUTPUT_VOLTS)):
         path = Path(folder) / name
         try:
             header = path.read_text().splitlines()[0].split()
@@ -169,12 +195,12 @@ def read_elements(folder):
         if header != ["v-sweep", "difference", "positive"] or data.shape != (count, 3) or not np.all(np.isfinite(data)):
             raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
                              f"not {count} rows of the solo index, difference and positive")
-        if not np.array_equal(data[:, 0], np.arange(1, count + 1)):
-            raise BenchError(f"{path} does not step the solo index from 1 to {count}")
-        for element, (difference, positive) in zip(ELEMENTS, data[:, 1:]):
+        if not np.array_equal(data[:, 0], np.arange(count, 0, -1)):
+            raise BenchError(f"{path} does not step the solo index down from {count} to 1")
+        for element, (difference, positive) in zip(ELEMENTS, data[::-1, 1:]):
             currents[(element, offset)] = (float(difference), float(positive))
-        if count > len(ELEMENTS):
-            baseline = float(data[-1, 2])
+        if offset == 0.0:
+            baseline = float(data[0, 2])
     return currents, baseline
 
 
@@ -187,7 +213,7 @@ def parse_margins(log):
 
 def parse_probe(log):
     """Probed current before and after the 10 mV, and the expected change."""
-    found = dict(re.findall(r"(?m)^probe (before|after|expected)\s+(?:positive|expected) = (\S+)$", log))
+    found = dict(re.findall(r"(?m)^probe_(before|after|expected) = (\S+)$", log))
     if set(found) != {"before", "after", "expected"}:
         raise BenchError("the 10 mV probe did not print both currents and the expected change")
     return float(found["before"]), float(found["after"]), float(found["expected"])
@@ -321,7 +347,7 @@ def main(argv=None):
     print(f"unit_output_mohm = {_unit_output_resistance(elements):.4g}")
     _write_elements(folder / "elements.csv", elements)
     model_figures(folder, header, os.environ["SIGNOFF_NETLIST"], elements, codes, optimized,
-                  sine=os.environ.get("SIGNOFF_CORNER") == "slow")
+                  sine=os.environ.get("SIGNOFF_CORNER") == "slow", transient=not mismatch)
 
     if check > SELF_CHECK:
         raise BenchError(f"element currents measured alone and in the sweep differ by {check:.3g} of themselves")
@@ -373,16 +399,73 @@ def element_parameters(elements, sweep):
     return model.fit_currents(steps, conductance, LOAD_OHMS), conductance
 
 
-def slice_deck(header, netlist, currents):
-    parameters = " ".join(f"cur_{element.lower()}={current:.9e}" for element, current in zip(ELEMENTS, currents))
+def line_nets():
+    return {element: f"IU{element[1:]}" if element.startswith("T") else f"IB{element[1:]}" for element in ELEMENTS}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix, 1.5e-14 or 15f."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a number")
+    scale = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}[match[2]]
+    return float(match[1]) * scale
+
+
+def line_capacitance(netlist_text, cell="fogs_array"):
+    """Total capacitance on each element line inside the cell's subcircuit, from its capacitors."""
+    lines, inside, found = [], False, False
+    for raw in netlist_text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        lines.append(line)
+    nets = {net.lower(): element for element, net in line_nets().items()}
+    totals = {element: 0.0 for element in ELEMENTS}
+    counts = {element: 0 for element in ELEMENTS}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1 and fields[1].lower() == cell.lower():
+            inside, found = True, True
+            continue
+        if head == ".ends" and inside:
+            inside = False
+            continue
+        if not inside or not head.startswith("c"):
+            continue
+        try:
+            if len(fields) < 4:
+                raise ValueError("too few fields")
+            value = spice_number(fields[3].split("=")[-1])
+        except ValueError as error:
+            raise BenchError(f"unreadable capacitor in {cell}: '{line}' ({error})") from None
+        for terminal in {fields[1].lower(), fields[2].lower()}:
+            if terminal in nets:
+                totals[nets[terminal]] += value
+                counts[nets[terminal]] += 1
+    if not found:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    bare = [line_nets()[element] for element in ELEMENTS if not counts[element]]
+    if bare:
+        raise BenchError(f"no capacitor on {' '.join(bare)} in {cell}, so the netlist is not an extraction with capacitance")
+    return totals
+
+
+def slice_deck(header, netlist, currents, capacitances):
+    parameters = [f"cur_{element.lower()}={current:.9e}" for element, current in zip(ELEMENTS, currents)]
+    parameters += [f"cap_{element.lower()}={capacitances[element]:.6e}" for element in ELEMENTS]
+    columns = ["v(clk)"] + [f"v({name})" for element in ELEMENTS for name in gate_names(element)]
+    columns += [f"i(vsense{side}_{element.lower()})" for element in ELEMENTS for side in "pn"]
     lines = ["timing slice of fogs_driver and fogs_switch", f".include {header}", f".include {netlist}",
-             f".param {parameters}", f".include {SLICE}", "",
+             ".param " + " ".join(parameters[:19]), ".param " + " ".join(parameters[19:]), f".include {SLICE}", "",
              ".control", "set num_threads=1", f"tran 5p {SLICE_STOP_S:g} 0 {SLICE_STEP_S:g}", "echo slice done",
              "echo slice_dvdd $&dvdd", "set wr_singlescale", "set wr_vecnames",
-             "wrdata timing_slice.txt v(clk) " + " ".join(f"v({positive}) v({negative})" for positive, negative in
-                                                          (gate_names(element) for element in SLICE_ELEMENTS))
-             + " " + " ".join(f"i(vsense_{element.lower()})" for element in SLICE_ELEMENTS),
-             "quit", ".endc", ".end"]
+             "wrdata timing_slice.txt " + " ".join(columns), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -399,10 +482,28 @@ def read_slice(path):
     return data[:, 0], {name.lower(): data[:, index] for index, name in enumerate(names) if index}
 
 
-def slice_timing(times, waves, dvdd, currents, steering):
-    """Switching instant (CLK fall to gate-pair crossing) and 10 to 90 % output edge of each timed element.
+def switching(times, output, fall):
+    """Levels before and after a fall, the last 50 % crossing and the charge beyond an ideal step there.
 
-    Each figure is the mean of the rising and the falling edge.
+    The step is taken at the crossing, so a late or early element shows in its instant and
+    not in its charge.
+    """
+    stop = fall + SETTLED_AFTER_S
+    before = model.window_mean(times, output, fall - LEVEL_WINDOW_S, fall)
+    after = model.window_mean(times, output, stop - LEVEL_WINDOW_S, stop)
+    crossing = model.last_crossing(times, output, (before + after) / 2, fall, stop)
+    charge = model.integral(times, output, fall, stop) - before * (crossing - fall) - after * (stop - crossing)
+    return before, after, crossing, charge
+
+
+def slice_timing(times, waves, dvdd, currents, steering):
+    """Switching instant, 10 to 90 % edge and glitch charge of every element, as the mean of its two edges.
+
+    The instant runs from the CLK fall at the driver's pin to the 50 % point of the element's
+    differential output current, and the glitch charge is the differential charge beyond an
+    ideal step at that instant, counted positive into the side that the element switches to.
+    An element that steers nothing takes the gate-pair crossing as its instant, the mean edge
+    of the others and its charge against no step.
     """
     falls = []
     for _ in range(max(TIMED_FALLS) + 1):
@@ -410,12 +511,11 @@ def slice_timing(times, waves, dvdd, currents, steering):
     if falls[-1] + RAILS_AFTER_S > times[-1]:
         raise BenchError(f"the last timed CLK fall at {falls[-1] * 1e9:.3f} ns leaves too little of the transient")
 
-    delays, edges = {}, {}
-    for element in SLICE_ELEMENTS:
+    timing = {}
+    for index, element in enumerate(ELEMENTS):
         positive, negative = (waves[f"v({name.lower()})"] for name in gate_names(element))
-        output = waves[f"i(vsense_{element.lower()})"]
-        index = ELEMENTS.index(element)
-        found_delays, found_edges = [], []
+        output = waves[f"i(vsensep_{element.lower()})"] - waves[f"i(vsensen_{element.lower()})"]
+        crossings, instants, edges, charges = [], [], [], []
         for order, fall in enumerate(falls[number] for number in TIMED_FALLS):
             on = order == 0
             for instant, state in ((fall - RAILS_BEFORE_S, not on), (fall + RAILS_AFTER_S, on)):
@@ -423,28 +523,108 @@ def slice_timing(times, waves, dvdd, currents, steering):
                 if np.interp(instant, times, low) > 0.1 * dvdd or np.interp(instant, times, high) < 0.9 * dvdd:
                     raise BenchError(f"the gate pair of {element} is not within 10 % of its rails "
                                      f"at {instant * 1e9:.3f} ns in the timing slice")
-            found_delays.append(model.crossing(times, positive - negative, 0.0, fall) - fall)
+            crossings.append(model.crossing(times, positive - negative, 0.0, fall) - fall)
+            before, after, crossing, charge = switching(times, output, fall)
             if steering[index]:
-                step = abs(np.interp(fall + SETTLED_AFTER_S, times, output) - np.interp(fall, times, output))
-                if step < 0.5 * currents[index]:
-                    raise BenchError(f"{element} moved its output by {step * 1e6:.3g} uA in the timing slice, "
+                if abs(after - before) < currents[index]:
+                    raise BenchError(f"{element} moved its output by {abs(after - before) * 1e6:.3g} uA in the timing slice, "
                                      f"fed with {currents[index] * 1e6:.3g} uA")
-                found_edges.append(model.edge_10_90(times, output, fall, fall + SETTLED_AFTER_S))
-        delays[element] = float(np.mean(found_delays))
-        if found_edges:
-            edges[element] = float(np.mean(found_edges))
-    if not edges:
-        raise BenchError("no timed element steers current in the timing slice")
-    for element in SLICE_ELEMENTS:
-        if element not in edges:
-            edges[element] = float(np.mean(list(edges.values())))
-    return delays, edges
+                instants.append(crossing - fall)
+                edges.append(model.edge_10_90(times, output, fall, fall + SETTLED_AFTER_S))
+                charges.append(charge if on else -charge)
+            else:
+                charges.append(model.integral(times, output - before, fall, fall + SETTLED_AFTER_S) * (1 if on else -1))
+        timing[element] = {"gate_delay": float(np.mean(crossings)), "charge": float(np.mean(charges)),
+                           "delay": float(np.mean(instants)) if instants else float(np.mean(crossings)),
+                           "edge": float(np.mean(edges)) if edges else None}
+    measured = [entry["edge"] for entry in timing.values() if entry["edge"] is not None]
+    if not measured:
+        raise BenchError("no element steers current in the timing slice")
+    for entry in timing.values():
+        if entry["edge"] is None:
+            entry["edge"] = float(np.mean(measured))
+    return timing
 
 
-def model_figures(folder, header, netlist, elements, codes, sweep, sine):
-    """Model parameters on this draw, the model's INL against the sweep's and, if asked, its SFDR."""
-    if not re.search(r"(?im)^\s*\.subckt\s+fogs_driver\s", Path(netlist).read_text()):
+def transient_deck(header, netlist):
+    """fogs_core from the session's netlist, T and B from the bench, PD low."""
+    pins = ELEMENTS
+    gates = " ".join(f"v(xdut.{name.lower()})" for element in ELEMENTS for name in gate_names(element))
+    tstop = len(TRANSIENT_CODES) * PERIOD_S + PERIOD_S / 2 + 0.1e-9
+    lines = ["fogs_core step and midscale transitions against the model", f".include {header}", f".include {netlist}",
+             f".include {SPICE / 'fogs_core.spice'}", ".csparam dvdd={dvdd}", "",
+             "xdut AVDD DVDD 0 IREF CLK 0 " + " ".join(pins) + " IOUTP IOUTN fogs_core", "",
+             "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u",
+             "vsensep IOUTP loadp 0", f"rloadp loadp 0 {LOAD_OHMS}", "cloadp loadp 0 2p",
+             "vsensen IOUTN loadn 0", f"rloadn loadn 0 {LOAD_OHMS}", "cloadn loadn 0 2p", "",
+             "vclk clk_source 0 pulse(0 {dvdd} 0 0.1n 0.1n 2.4n 5n)", "rclk clk_source CLK 50"]
+    states = linearity.element_states(np.array(TRANSIENT_CODES))
+    for index, pin in enumerate(pins):
+        points = [f"0 {{dvdd*{int(states[0, index])}}}"]
+        for period in range(1, len(TRANSIENT_CODES)):
+            old, new_level = int(states[period - 1, index]), int(states[period, index])
+            if old != new_level:
+                start = period * PERIOD_S + DATA_DELAY_S
+                points.append(f"{start * 1e9:g}n {{dvdd*{old}}} {(start + 0.1e-9) * 1e9:g}n {{dvdd*{new_level}}}")
+        lines.append(f"v{pin.lower()} {pin.lower()}_source 0 pwl({' '.join(points)})")
+        lines.append(f"r{pin.lower()} {pin.lower()}_source {pin} 50")
+    lines += ["", f".save v(CLK) v(loadp) v(loadn) {gates}", "",
+              ".control", "set num_threads=1", f"tran 10p {tstop:g} 0 {TRANSIENT_STEP_S:g}", "echo transient done",
+              "echo transient_dvdd $&dvdd", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata transient.txt v(clk) v(loadp) v(loadn) {gates}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_figures(times, waves, dvdd):
+    """Settling and glitch areas of the transistors, each direction, from their own CLK falls.
+
+    Fails when a gate pair is off its rails 0.5 ns before a measured fall or before the end.
+    """
+    falls = []
+    for _ in TRANSIENT_CODES:
+        falls.append(model.crossing(times, waves["v(clk)"], dvdd / 2, falls[-1] + 1e-12 if falls else 0.0, rising=False))
+    end = falls[-1] + PERIOD_S
+    if times[-1] < end:
+        raise BenchError(f"the transient ends at {times[-1] * 1e9:.3f} ns, before {end * 1e9:.3f} ns")
+
+    states = linearity.element_states(np.array(TRANSIENT_CODES))
+    checks = [(falls[period] - CHECK_BEFORE_S, period - 1) for period in (*SETTLING_PERIODS.values(), *GLITCH_PERIODS.values())]
+    checks.append((end - CHECK_BEFORE_S, len(TRANSIENT_CODES) - 1))
+    for instant, period in checks:
+        for index, element in enumerate(ELEMENTS):
+            positive, negative = (np.interp(instant, times, waves[f"v(xdut.{name.lower()})"]) for name in gate_names(element))
+            low, high = (positive, negative) if states[period, index] else (negative, positive)
+            if low > 0.1 * dvdd or high < 0.9 * dvdd:
+                raise BenchError(f"the gate pair of {element} is not within 10 % of its rails at {instant * 1e9:.3f} ns "
+                                 f"in the transient of fogs_core")
+
+    difference = waves["v(loadp)"] - waves["v(loadn)"]
+    return measure_transitions(times, difference, falls + [end])
+
+
+def measure_transitions(times, difference, falls):
+    """Settling in seconds and glitch areas in V*s of both directions; falls holds one more entry, the end."""
+    up, down = SETTLING_PERIODS["up"], SETTLING_PERIODS["down"]
+    high = model.window_mean(times, difference, falls[up + 1] - 0.5e-9, falls[up + 1])
+    low = model.window_mean(times, difference, falls[down + 1] - 0.5e-9, falls[down + 1])
+    expected = 2 * 4e-3 * LOAD_OHMS
+    if not abs(high - low - expected) < SPAN_TOLERANCE * expected:
+        raise BenchError(f"the full-scale step spans {(high - low) * 1e3:.4g} mV, not {expected * 1e3:.4g} mV within 10 %")
+    lsb = (high - low) / 255
+    settling = {direction: model.settling_time(times, difference, falls[period], falls[period + 1], lsb)
+                for direction, period in SETTLING_PERIODS.items()}
+    glitch = {direction: model.glitch_area(times, difference, falls[period], falls[period + 1])
+              for direction, period in GLITCH_PERIODS.items()}
+    return settling, glitch
+
+
+def model_figures(folder, header, netlist, elements, codes, sweep, sine, transient):
+    """Model parameters on this draw, the model's INL against the sweep's and, if asked, its spectrum
+    and its step and midscale transition against the transistors'."""
+    netlist_text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\s*\.subckt\s+fogs_driver\s", netlist_text):
         raise BenchError("the netlist holds no fogs_driver, which the timing slice needs")
+    capacitances = line_capacitance(netlist_text)
     currents, conductances = element_parameters(elements, sweep)
     nominal = np.array([model.WEIGHTS[element] for element in ELEMENTS]) * (sweep[-1] - sweep[0]) / 510
     steering = currents > STEERING_FLOOR * nominal
@@ -453,34 +633,75 @@ def model_figures(folder, header, netlist, elements, codes, sweep, sine):
               f"and gives it the mean edge of the others")
     feeds = np.where(steering, currents, nominal)
 
-    log = run_ngspice(folder, slice_deck(header, netlist, feeds), name="timing_slice", marker="slice done")
-    found = re.findall(r"(?m)^slice_dvdd (\S+)$", log)
-    if len(found) != 1:
-        raise BenchError("the timing slice did not print its DVDD")
-    dvdd = float(found[0])
+    log = run_ngspice(folder, slice_deck(header, netlist, feeds, capacitances), name="timing_slice", marker="slice done")
+    dvdd = _printed_dvdd(log, "slice")
     times, waves = read_slice(folder / "timing_slice.txt")
-    delays, edges = slice_timing(times, waves, dvdd, feeds, steering)
+    timing = slice_timing(times, waves, dvdd, feeds, steering)
+    _write_timing(folder / "timing.csv", timing, capacitances)
     unary = [element for element in ELEMENTS if element.startswith("T")]
-    binary = [element for element in SLICE_ELEMENTS if element.startswith("B")]
-    print(f"unary_delay_ps = {delays['T1'] * 1e12:.4g}")
-    print(f"binary_offset_ps = {max(abs(delays[element] - delays['T1']) for element in binary) * 1e12:.4g}")
-    print(f"unary_edge_ps = {edges['T1'] * 1e12:.4g}")
-    print(f"binary_edge_ps = {max(edges[element] for element in binary) * 1e12:.4g}")
+    binary = [element for element in ELEMENTS if element.startswith("B")]
+    unary_delays = [timing[element]["delay"] for element in unary]
+    print(f"unary_delay_ps = {np.mean(unary_delays) * 1e12:.4g}")
+    print(f"unary_spread_ps = {(max(unary_delays) - min(unary_delays)) * 1e12:.4g}")
+    print(f"binary_offset_ps = {max(abs(timing[element]['delay'] - np.mean(unary_delays)) for element in binary) * 1e12:.4g}")
+    print(f"unary_edge_ps = {np.mean([timing[element]['edge'] for element in unary]) * 1e12:.4g}")
+    print(f"binary_edge_ps = {max(timing[element]['edge'] for element in binary) * 1e12:.4g}")
+    print(f"unary_glitch_fc = {np.mean([timing[element]['charge'] for element in unary]) * 1e15:.4g}")
+    print(f"line_capacitance_min_ff = {min(capacitances.values()) * 1e15:.4g}")
+    print(f"line_capacitance_max_ff = {max(capacitances.values()) * 1e15:.4g}")
 
-    parameters = [model.Element(element, current, conductance,
-                                delays["T1" if element in unary else element], edges["T1" if element in unary else element])
+    parameters = [model.Element(element, current, conductance, timing[element]["delay"], timing[element]["edge"],
+                                timing[element]["charge"])
                   for element, current, conductance in zip(ELEMENTS, currents, conductances)]
     path = folder / "model_parameters.txt"
     model.write_parameters(path, parameters, notes=[
         f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
         "currents and conductances from the element currents of the linearity session",
-        "delays and edges from the timing slice, T2 to T15 as T1"])
+        "delays, edges and glitch charges of every element from the timing slice"])
 
     ramp = model.run(path, np.asarray(codes).astype(int), folder / "model_ramp")
     print(f"model_inl_error_lsb = {model.inl_error_lsb(codes, ramp.settled, sweep):.4g}")
     if sine:
-        record = model.run(path, linearity.sine_codes(model.SINE_CYCLES, model.SINE_SAMPLES), folder / "model_sine")
+        sine_codes = linearity.sine_codes(model.SINE_CYCLES, model.SINE_SAMPLES)
+        record = model.run(path, sine_codes, folder / "model_sine")
         print(f"model_sfdr_dbc = {model.sfdr_dbc(record.bins):.4g}")
+        print(f"model_excess_dbc = {model.excess_dbc(record.bins, sine_codes, record.settled):.4g}")
+    if transient:
+        compare_transient(folder, header, path)
+
+
+def compare_transient(folder, header, parameters):
+    log = run_ngspice(folder, transient_deck(header, folder / "gradient.spice"), name="transient", marker="transient done")
+    dvdd = _printed_dvdd(log, "transient")
+    times, waves = read_slice(folder / "transient.txt")
+    settling, glitch = transient_figures(times, waves, dvdd)
+
+    model_times, difference, falls = model.waveform(parameters, np.array(TRANSIENT_CODES), folder / "model_transient")
+    model_settling, model_glitch = measure_transitions(model_times, difference, list(falls) + [falls[-1] + PERIOD_S])
+    for direction in ("up", "down"):
+        print(f"settling_{direction}_ns = {settling[direction] * 1e9:.4g}")
+        print(f"model_settling_{direction}_ns = {model_settling[direction] * 1e9:.4g}")
+    for direction in ("up", "down"):
+        print(f"glitch_{direction}_pvs = {glitch[direction] * 1e12:.4g}")
+        print(f"model_glitch_{direction}_pvs = {model_glitch[direction] * 1e12:.4g}")
+    print(f"model_settling_error_pct = {model.settling_error_pct(model_settling, settling):.4g}")
+    print(f"model_glitch_error_pvs = {model.glitch_error(model_glitch, glitch) * 1e12:.4g}")
+
+
+def _printed_dvdd(log, name):
+    found = re.findall(rf"(?m)^{name}_dvdd (\S+)$", log)
+    if len(found) != 1:
+        raise BenchError(f"the {name} run did not print its DVDD")
+    return float(found[0])
+
+
+def _write_timing(path, timing, capacitances):
+    lines = ["element,line_capacitance_f,gate_delay_s,delay_s,edge_s,glitch_c"]
+    for element in ELEMENTS:
+        entry = timing[element]
+        lines.append(f"{element},{capacitances[element]:.6e},{entry['gate_delay']:.6e},{entry['delay']:.6e},"
+                     f"{entry['edge']:.6e},{entry['charge']:.6e}")
+    path.write_text("\n".join(lines) + "\n")
 
 
 def _unit_output_resistance(elements):

@@ -3,7 +3,7 @@ FOGS output noise density at full scale, static circuit
 * code 255: every switch steers to IOUTP, gates held through the driver's output resistance
 .param rdown=312 rup=3793
 
-xbias AVDD 0 IREF VBP VBC fogs_bias
+xbias AVDD DVDD 0 IREF PD VBP VBC fogs_bias
 xarray AVDD VBP VBC IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3 fogs_array
 xswitch DVDD IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 IB0 IB1 IB2 IB3
 + on on on on on on on on on on on on on on on on on on on
@@ -12,6 +12,7 @@ xswitch DVDD IU1 IU2 IU3 IU4 IU5 IU6 IU7 IU8 IU9 IU10 IU11 IU12 IU13 IU14 IU15 I
 
 va AVDD 0 {vdd}
 vd DVDD 0 {dvdd}
+vpd PD 0 0
 iref IREF 0 dc 50u ac 1
 vlow low 0 0
 ron low on {rdown}

@@ -15,13 +15,21 @@ SEQUENCES = {
     "step": [0, 255, 255, 0, 0],
     "glitch": [127, 128, 128, 127, 127],
     "power": [0, 255] * 10,
+    "powerdown": [0, 255] * 5 + [255] * 4,
 }
+
+# power-down from the first period after the warm-up, for 10 periods while D toggles.
+# PD moves with D, so both of its edges come while CLK is low.
+POWERDOWN_PERIODS = {"powerdown": (0, 10)}
 
 # fullscale holds its code from the start and counts its own clocks
 WARMUPS = {"fullscale": 0}
 
 # testbenches of the top cell, where the encoder acts
-ENCODER_BENCHES = {"function", "step"}
+ENCODER_BENCHES = {"function", "step", "powerdown"}
+
+# the clock stops low after the last period, so a long wait costs no clocked periods
+CLOCK_STOPS = {"powerdown"}
 
 PINS = [f"T{k}" for k in range(1, 16)] + [f"B{bit}" for bit in range(4)]
 CODE_PINS = [f"D{bit}" for bit in range(8)]
@@ -60,6 +68,29 @@ def periods(name):
     return [codes[0]] * WARMUPS.get(name, WARMUP) + list(codes)
 
 
+def pd_levels(name):
+    """PD level of every period, warm-up included."""
+    levels = [0] * len(periods(name))
+    if name in POWERDOWN_PERIODS:
+        first, count = POWERDOWN_PERIODS[name]
+        warmup = WARMUPS.get(name, WARMUP)
+        for period in range(warmup + first, warmup + first + count):
+            levels[period] = 1
+    return levels
+
+
+def clock_pwl(count):
+    """The pulse clock of the other testbenches for count periods, then held low."""
+    points = ["0 {dvdd*0}"]
+    for period in range(count):
+        rise, fall = period * PERIOD_NS, period * PERIOD_NS + PERIOD_NS / 2
+        if period > 0:
+            points.append(f"{rise:g}n {{dvdd*0}}")
+        points.append(f"{rise + EDGE_NS:g}n {{dvdd*1}}")
+        points.append(f"{fall:g}n {{dvdd*1}} {fall + EDGE_NS:g}n {{dvdd*0}}")
+    return " ".join(points)
+
+
 def pwl(values, offset_ns):
     points = [f"0 {{dvdd*{values[0]}}}"]
     for period in range(1, len(values)):
@@ -76,12 +107,19 @@ def deck_text(name):
     lines.append(f".param period={PERIOD_NS:g}n warmup={warmup} codes={len(codes) - warmup}")
     lines.append(f".param tstop={len(codes) * PERIOD_NS + PERIOD_NS / 2:g}n")
     lines.append("")
-    lines.append(f"vclk clk_source 0 pulse(0 {{dvdd}} 0 {EDGE_NS:g}n {EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
+    if name in CLOCK_STOPS:
+        lines.append(f"vclk clk_source 0 pwl({clock_pwl(len(codes))})")
+    else:
+        lines.append(f"vclk clk_source 0 pulse(0 {{dvdd}} 0 {EDGE_NS:g}n {EDGE_NS:g}n {PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)")
     lines.append("rclk clk_source CLK 50")
+    lines.append(f"vpd pd_source 0 pwl({pwl(pd_levels(name), data_offset_ns(name))})")
+    lines.append("rpd pd_source PD 50")
     if name in ENCODER_BENCHES:
         release = f"{RESET_RELEASE_NS:g}n {{dvdd*0}} {RESET_RELEASE_NS + EDGE_NS:g}n {{dvdd*1}}"
         lines.append(f"vrst_n rst_n_source 0 pwl(0 {{dvdd*0}} {release})")
         lines.append("rrst_n rst_n_source RST_N 50")
+        lines.append("vformat format_source 0 pwl(0 {dvdd*0})")
+        lines.append("rformat format_source FORMAT 50")
         pins, levels = CODE_PINS, code_levels
     else:
         pins, levels = PINS, pin_levels

@@ -157,6 +157,42 @@ S8   ``signoff sim signoff/fogs.toml noise --corner typical -j 1``              
 S9   ``signoff sim signoff/fogs_array.toml array --corner typical -j 1``                                    46
 ===  =====================================================================================================  =======
 
+Power-down
+----------
+
+The powerdown testbench (fogs_bias, Power-down) was run by hand at the two crossings of the first table that bear most on it, and with DVDD held at 0 V while AVDD is up, where the DVDD detector alone must hold the bias in power-down. ``--at dvdd_absent=1`` holds DVDD, PD and CLK at 0 V for the whole run, and the testbench then prints the AVDD and DVDD currents over the same window (absent_avdd_ua, absent_dvdd_ua) and the largest hv gate-source voltage of the run (hv_vgs_absent_v). Nothing is clocked and nothing wakes in that case, so the rows wake_up and powerdown_current get no value from these runs, and signoff reports them as not measured. All runs simulate the extracted array (capacitance only) with the schematics of the other blocks and the encoder in Icarus.
+
+===  ====================================================================================  =======
+Run  Command                                                                               CPU (s)
+===  ====================================================================================  =======
+Q1   ``signoff sim signoff/fogs.toml powerdown --corner slow --at temp=-40``               201
+Q2   ``signoff sim signoff/fogs.toml powerdown --corner fast --at temp=125 --at vdd=3.0``
+     ``--at dvdd=1.08``                                                                    154
+Q3   ``signoff sim signoff/fogs.toml powerdown --corner fast --at dvdd_absent=1``          64
+Q4   ``signoff sim signoff/fogs.toml powerdown --corner typical --at vdd=3.6``
+     ``--at dvdd_absent=1``                                                                95
+Q5   ``signoff sim signoff/fogs.toml powerdown --corner slow --at vdd=3.6``
+     ``--at dvdd_absent=1``                                                                98
+===  ====================================================================================  =======
+
+==============================  =========  =============  ==============  ==============  ==============  ==============
+Figure                          Limit      Slow and cold  Fast and hot,   DVDD absent,    DVDD absent,    DVDD absent,
+                                                          low supply      fast, 3.6 V     typical, 3.6 V  slow, 3.6 V
+                                           (Q1)           (Q2)            (Q3)            (Q4)            (Q5)
+==============================  =========  =============  ==============  ==============  ==============  ==============
+powerdown.wake_up_us            1 us       0.576          0.590
+powerdown.powerdown_current_ua  10 uA      4.04           6.56
+powerdown.powerdown_avdd_ua                3.37           4.02            0.0073          0.0072          0.024
+powerdown.powerdown_dvdd_ua                0.67           2.54            0.0000006       0.0000018       -0.0004
+powerdown.hv_vgs_run_v          3.3 V      2.58           2.66
+powerdown.hv_vgs_powerdown_v    3.3 V      2.61           2.68            3.06            3.08            3.15
+powerdown.gate_faults           0          0              0
+==============================  =========  =============  ==============  ==============  ==============  ==============
+
+In the three runs with DVDD absent the currents are absent_avdd_ua and absent_dvdd_ua and the voltage is hv_vgs_absent_v. The AVDD current stays below 25 nA, so the bias and the array are off, and no current flows into the dead DVDD.
+
+The largest hv gate-source voltage is that of the shifter's protection devices, AVDD less the shield reference, and in a long power-down that of the gate-line switches xupp and xupc, whose gate release creeps down to about shield. shield is lowest with fast transistors at 125 C. A DC operating point of fogs_bias with the array there (ff, 125 C, AVDD 3.6 V, a scratch deck that is not kept) gave shield 0.43 V and release 0.42 V in power-down, which leaves 3.17 V on the protection devices and 3.18 V on the switches, and the same deck gave 3.15 V on the switches for ss at 125 C and 3.6 V. That crossing was not run with the powerdown testbench, whose 1.2 us runs end before release has settled. A second diode in the shield reference would add about 0.4 V of margin, at the cost of the switches' drive and so of a slower entry at slow.
+
 Long mismatch run
 -----------------
 

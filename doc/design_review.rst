@@ -166,3 +166,136 @@ The crossing at ff and 125 C moved the n-wells of fogs_switch from the common so
      - The drain junctions of the switches now face DVDD, so noise on DVDD reaches IOUTP and IOUTN, in common mode.
      - None. The outputs are differential and the coupling is common to both.
      - Not simulated, because every testbench holds DVDD ideal.
+
+Review of the third release and of the plans for modes and drawn blocks
+-----------------------------------------------------------------------
+
+The third release met every row of the specification. The drawn array, the encoder, its flow, the co-simulation and the model were then read against what they built, and the plan sections for power-down and input format, the model's timing, the steering path and bias layout, the array for assembly and the run time were read against the specification. L1 to L5 and P2 belong to the drawing of fogs_switch, fogs_driver and fogs_bias and to the repair of the array, which are not built yet, and each stands on signoff/pending under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - major
+     - Each unary element line couples to the other element lines by 72 to 120 fF of its 146 to 149 fF, so a switching line kicks its neighbours by code.
+     - Shields on AVDD or spacing, so that a line couples to the other element lines by at most 10 % of its capacitance.
+     - Not built yet (pending key L1).
+   * - L2
+     - major
+     - The binary lines carry the unary joiner and column, 82 fF per unit of current on IB0 against 9 fF on a unary line, so the binary tail nodes settle 1.7 to 8.8 times slower.
+     - Binary lines routed for their own span, at most twice a unary line's capacitance per unit.
+     - Not built yet (pending key L2). The timing slice already loads every line with its own extracted capacitance (M4), so the model carries today's binary lines.
+   * - L3
+     - major
+     - Upper metal covers the source gates of mirrored quarter-cells differently, a systematic error that the mirror placement cannot cancel.
+     - Equal cover over all four quarter-cells of every source, or none.
+     - Not built yet (pending key L3).
+   * - L4
+     - major
+     - No substrate tie around the array's n-well, and metal density of 5 to 30 % against the kit's 35 %.
+     - A p+ ring on a new VSS port, and the block's own fill copied slot by slot by translation, with density checked on the cell.
+     - Not built yet (pending key L4).
+   * - L5
+     - minor
+     - Ports carry text only, and the trunks leave in a fixed order that the switch row must follow.
+     - Pin shapes on every port, and fogs_switch placed in the trunk order.
+     - Not built yet (pending key L5).
+   * - M1
+     - major
+     - model_inl_error_lsb compares DC values only, so a model with zero delays passes every row.
+     - In its runs without mismatch the linearity testbench simulates fogs_core at transistor level through a full-scale step and the 127 to 128 transition, and runs the model on the same codes.
+     - Rows model_settling and model_glitch at every corner (model document, runs L1 to L3: 1.4 to 2.5 % and 0.054 to 0.061 pV*s).
+   * - M2
+     - major
+     - The model's load lacked the 150 fF output wire of fogs_core, so its settling was 0.075 ns short at slow.
+     - The model's load is 2.15 pF on each side.
+     - Row model_settling, and tests/test_model.py, which holds the model's pole to 75 ohm times 2.15 pF.
+   * - M3
+     - major
+     - model_sfdr_dbc is set by quantisation and does not move for 50 ps of skew.
+     - The linearity testbench prints model_excess_dbc at slow, the largest spur of the model less the ideal held record, and ``make spectrum`` compares a 256-sample sine through the whole circuit with the model.
+     - model_excess_dbc in every run at slow (-78.1 and -75.3 dBc on seeds 1 and 2, -85.1 dBc without mismatch), tests/test_model.py with a known added tone, and the spectrum run of the model document (61.29 dBc on the transistors, 60.91 dBc on the model).
+   * - M4
+     - major
+     - The timing slice fed ideal sources without the element lines and copied T1's timing to T2 to T15.
+     - Each line carries its capacitance from the extracted array, and all 19 elements switch in one transient, each with its own instant, edge and glitch charge.
+     - The timing slice of every linearity run, tests/test_linearity_bench.py (line capacitance read from a netlist, a net without capacitors refused), and rows model_settling and model_glitch.
+   * - M5
+     - minor
+     - The flow's hold check was measured against the previous fall and met by any path, and the co-simulation buffers were not the cell that the flow places.
+     - A rising-edge minimum output delay of 0.15 ns, checked for every output by fogs/flow.py, and sg13g2_buf_1 in the co-simulation, as in the routed netlist.
+     - Row hold_slack (0.216 ns at fast on B[1] against the rising-edge check), tests/test_flow.py with a real report of the old bound, which is refused.
+   * - P1
+     - critical
+     - A wake-up testbench clocked for a microsecond would cost about 45 CPU-minutes a corner.
+     - The powerdown testbench clocks 2 periods before power-down, 10 in it and 4 after PD falls, then holds CLK low while the bias settles.
+     - Testbench powerdown, about 140 s of CPU at slow (README, Run time).
+   * - P2
+     - critical
+     - Once fogs_switch and fogs_bias have layout keys, a patch to their schematics reaches no simulation, so the planted circuit faults would no longer be caught.
+     - The faults move into the layout scripts of the blocks that they hit.
+     - Not built yet (pending key P2). Today every circuit fault patches a schematic that the testbenches simulate, and each is caught.
+   * - P3
+     - major
+     - In power-down the start-up chain stays on and sinks from VBC against the pull-up, and the outside sink pulls an open IREF below VSS.
+     - PD opens the start-up chain at its top and grounds the kick node, cuts the reference branch from IREF, and ties IREF to VSS through an hv NMOS.
+     - Row powerdown_current at every corner (3.7, 6.1 and 3.1 uA at typical, slow and fast) and the crossings Q1 to Q5 of the corner crossings document.
+   * - P4
+     - major
+     - Holding the encoder at code 0 with CLK running costs about 40 uA at slow, which the RTL co-simulation cannot show.
+     - The kit's clock-gating cell on the register clock and D held at the register; the driver gates its own clock chain with a latch and gate at transistor level.
+     - Row encoder_powerdown (2.8 uA, larger of slow and fast, from report_power on the routed netlist) and row powerdown_current, which holds the driver's gated chain.
+   * - P5
+     - major
+     - A rail-to-rail level shifter puts 3.6 V across hv gates at AVDD 3.6 V, and with DVDD absent the bias could run with the switch gates at 0 V.
+     - The shifter's low side stops one threshold above a shield reference, and a detector on AVDD holds the bias in power-down while DVDD is absent.
+     - Rows startup_hv_gate, startup_lv_device, powerdown_hv_gate_run and powerdown_hv_gate_asleep at every corner, and runs Q3 to Q5 of the corner crossings document with DVDD at 0 V.
+
+Last reading of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - I1
+     - major
+     - A powerdown testbench that entered power-down from time zero would leave the flip-flops at their metastable point.
+     - Two periods with PD low until code 0 is latched.
+     - Testbench powerdown, its gate pairs at four instants.
+   * - I2
+     - major
+     - A spectrum plot made by ``make datasheet`` would need the spectrum run, which CI does not make.
+     - ``make spectrum`` draws its own plot, which is committed and cited by the datasheet.
+     - ``make test`` on a clean clone.
+   * - I3
+     - major
+     - Comparing the cheaper linearity testbench with older figures fails on any new device, because every device changes the mismatch draws after it.
+     - Old and new testbench run on one netlist.
+     - The comparison in the README, Run time.
+   * - I4
+     - major
+     - One CPU budget for this step and the next would let this one spend it all.
+     - 75 CPU-minutes and 15 minutes of wall time before the blocks are drawn.
+     - /usr/bin/time around .ci/run in the closing run (README, Run time).
+   * - I5
+     - major
+     - Reference fingers drawn from the unit finger give 3 or 4 unit widths, and one identical driver slice cannot match the binary slices.
+     - Reference fingers at the schematic's widths, and one slice with its drivers' width as a parameter.
+     - Not built yet (pending key fogs_bias_layout and fogs_driver_layout).
+   * - I6
+     - minor
+     - A capacitance-only extraction makes the clock arrival spread zero for any spine.
+     - The driver's own configuration extracts with resistance.
+     - Not built yet (pending key fogs_driver_layout).

@@ -8,13 +8,15 @@ Topology
 
 The encoder changes T[15:1] and B[3:0] between 0.3 and 2.5 ns after the rising edge of CLK. The master latch of every element is open while CLK is high and its slave latch while CLK is low, so GP and GN change once per period, after the falling edge, and the encoder's delays and skew do not reach the switches (Design review of the architecture, R4). After the falling edge GP = not D and GN = D. A 1 therefore turns on the switch to IOUTP.
 
-One clock buffer chain feeds all 20 elements. CKN comes from a single inverter on CLK and CK from two, so at the falling edge CKN rises first and CK falls 33 ps later at typical (47 ps at slow, 26 ps at fast). Each of the two nets carries 30 fF of estimated spine wire, with a branch of equal length to every element. Because the chain and the flip-flops are identical for all elements, the skew between elements comes from the output stages alone.
+One clock buffer chain feeds all 20 elements. CKN comes from a single stage on CLK and CK from two, so at the falling edge CKN rises first and CK falls 33 ps later at typical (47 ps at slow, 26 ps at fast). Each of the two nets carries 30 fF of estimated spine wire, with a branch of equal length to every element. Because the chain and the flip-flops are identical for all elements, the skew between elements comes from the output stages alone.
 
 In the master, an input transmission gate writes node MASTER, and two inverters produce MASTER_N and MASTER_Q. A minimum keeper gate closes the loop from MASTER_Q while CK is low. Both inverter outputs are static when the slave opens. The slave has two transmission gates, one from MASTER_N to SLAVE_N and one from MASTER_Q to SLAVE, and a weak cross-coupled inverter pair that holds both nodes while CK is high. The NMOS of each slave gate is on CKN, so it opens first and pulls the falling slave node. The PMOS on CK and the keeper then pull the rising one.
 
 GP is an inverter on SLAVE and GN an inverter on SLAVE_N, each with a pull-down about four times as wide as its pull-up. In a transition the falling gate line follows the rising slave node and falls from 90 to 10 % in 57 ps at typical. The rising gate line starts from the falling slave node at about the same time but takes 330 ps from 10 to 90 %, so the pair crosses low and the two switches are never off together.
 
 Every gate line carries its switch gate and the 10 fF wire load that fogs_core places between the blocks. The binary drivers are sized against that total, so they shrink much less than their switches. They were sized for switches of 0.5 um per LSB, where every binary crossing stayed within 5.3 ps of the mean unary one at the three corners. The present switches have 0.75 um per LSB, which loads the unary lines more, and the binary crossings now come up to 8.7 ps before the unary mean (Present switches, below). All devices have the minimum length, which keeps the binary and unary stages tracking across process, supply and temperature. The sizes depend on that wire estimate. Without the 10 fF loads the binary elements cross up to 34 ps before the unary ones and the highest crossing rises to 0.38 DVDD at typical (run W under Testbench), so the binary drivers must be sized again whenever the estimate changes.
+
+The first stage of each path is a NAND gate of CLK and ENABLE, so the chain stops in power-down with CKN and CLK_B high and CK low. ENABLE comes from the clock gate, a latch that is transparent while CLK is low and holds the inverse of PD while CLK is high, as the kit's clock-gating cell sg13g2_lgcp_1 does. PD is therefore taken only while CLK is low, when both NAND outputs are high whatever ENABLE does, so the chain gets no runt pulse when PD rises or falls. The latch is a pass gate from PD to node HOLD, an inverter from HOLD to ENABLE and a long, weak inverter back. In the NAND gates the CLK transistors are those of the former inverters, and the ENABLE transistors sit below the NMOS and beside the PMOS. The NMOS on ENABLE is twice as wide as the one on CLK, and the PMOS on ENABLE only holds the output high in power-down, so the falling edge of CLK, which the drivers are timed from, passes through the same devices as before. With CK low the slaves are open and every master holds its value through its keeper, so the flip-flops keep their state through power-down. PD must settle before the rising edge of CLK that ends the low phase. The testbenches move it 1 ns after a falling edge, and its set-up time was not measured.
 
 The 20th element is a dummy. Its input is tied to VSS, and its gate lines drive two PMOS gates of the unary switch size inside the block (source, drain and well on DVDD). It loads the clock like the others and never toggles.
 
@@ -26,7 +28,8 @@ Port           Direction  Function
 =============  =========  ======================================================
 DVDD           supply     1.08 to 1.32 V
 VSS            ground     0 V
-CLK            input      sample clock, 200 MHz, about 74 fF at typical
+CLK            input      sample clock, 200 MHz, about 76 fF at typical
+PD             input      power-down, active high, taken while CLK is low
 T1 to T15      input      thermometer bits, about 7.6 fF each at typical
 B0 to B3       input      binary bits, about 7.6 fF each at typical
 GP1 to GP15    output     unary gates of the switches to IOUTP, not D
@@ -38,7 +41,7 @@ GNB0 to GNB3   output     binary gates of the switches to IOUTN, D
 Devices
 -------
 
-All lengths are 0.13 um. The kit computes the junction areas from W and ng, so the netlist leaves as and ad at zero. The block holds 408 MOSFETs, 20 in each element and 8 outside them.
+All lengths are 0.13 um except in the keeper of the clock gate. The kit computes the junction areas from W and ng, so the netlist leaves as and ad at zero. The block holds 420 MOSFETs, 20 in each element and 20 outside them.
 
 Each element (fogs_driver_element):
 
@@ -70,15 +73,27 @@ B0        0.75u         0.75      0.19
 dummy     12u, ng=4     2.2       0.5
 ========  ============  ========  ========
 
-Clock chain and dummy load:
+Clock gate, clock chain and dummy load:
 
 ======  =====  ==============  =======================================================
 Device  Type   W (um)          Reason
 ======  =====  ==============  =======================================================
+XGCN    n      0.3             CLK_N for the latch, small because it runs in power-down
+XGCP    p      0.3             same
+XGTN    n      0.3             pass gate from PD to HOLD, open while CLK is low
+XGTP    p      0.3             same
+XGIN    n      1               ENABLE, drives the four ENABLE gates of the NANDs
+XGIP    p      2               same
+XGKN    n      0.15, L 1       keeper, long so that PD overwrites it
+XGKP    p      0.15, L 1       same
 XCKNP   p      32, ng=4        CKN rise opens 20 slaves and charges the spine
+XCKNH   p      0.5             holds CKN high in power-down, small to load CKN little
 XCKNN   n      3               CKN fall is not critical, small to limit the CLK load
+XCKNE   n      6               ENABLE, static in operation, twice XCKNN
 XCBP    p      6, ng=2         fast rise of CLK_B, so CK falls soon after CKN rises
+XCBH    p      0.5             holds CLK_B high in power-down
 XCBN    n      2               predriver for CK
+XCBE    n      4               ENABLE, static in operation, twice XCBN
 XCKN    n      10, ng=2        CK fall opens the slave PMOS gates
 XCKP    p      4, ng=2         CK rise is not critical
 XWCKN   wire   30 fF           CKN spine estimate
@@ -184,6 +199,28 @@ DVDD power, every element toggling (mW)          dvdd_power_mw               0.2
 ===============================================  ==========================  ==============  ==============  ==============
 
 The binary elements are the early ones at every corner. The output resistances of the drivers are those of the next section within 1 ohm. Wider unary output stages (run N2) moved the unary crossing by 0.5 ps at most, so they were not kept. The runs M1 to M4 and the crossings were not repeated on the present switches.
+
+Clock gate
+----------
+
+Run G repeats run N on the netlist with the clock gate, with PD held low through 50 ohm. Each corner was one command, ``signoff sim signoff/fogs.toml driver --corner CORNER --out FOLDER``, which took 36, 32 and 36 s of CPU time at typical, slow and fast.
+
+===============================================  ==========================  ==============  ==============  ==============
+Figure                                           Printed as                  Typical         Slow            Fast
+===============================================  ==========================  ==============  ==============  ==============
+clock to crossing, unary, D rising (ps)          delay_unary_rise_ps         160.2           242.5           110.5
+clock to crossing, unary, D falling (ps)         delay_unary_fall_ps         161.3           244.8           110.9
+skew between elements (ps)                       skew_ps                     8.34            5.14            8.78
+CKN rise to CK fall (ps)                         clock_split_ps              33.3            47.8            25.9
+highest crossing (fraction of DVDD)              crossing_max_fraction       0.183           0.168           0.207
+lowest crossing (V)                              crossing_min_v              0.164           0.151           0.175
+rising gate line, 10 to 90 % (ps)                gate_rise_time_ps           354             620             206
+gate lines beyond 10 % of DVDD                   gate_faults                 0               0               0
+DVDD power, every element toggling (mW)          dvdd_power_mw               0.297           0.243           0.360
+CLK input, charge per edge over DVDD (fF)        clk_input_ff                75.9            71.6            80.4
+===============================================  ==========================  ==============  ==============  ==============
+
+Against run N the unary delays moved by 0.5 ps at most and the CKN-to-CK split by 0.6 ps at most, and the CLK input grew by 1.4 to 1.7 fF, the gates of the latch's clock inverter and pass gate. In power-down with CLK running, the DVDD current of the whole circuit is 0.8 to 0.9 uA at the three corners (fogs_bias, Power-down), so the clock gate and the held flip-flops draw no more than that.
 
 Output resistance
 -----------------

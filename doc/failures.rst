@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first release was built, with its cause and its fix.
+Each entry is a failure met while FOGS was built, with its cause and its fix.
 
 Unary source 15 never switched in the static sweep
 --------------------------------------------------
@@ -72,3 +72,48 @@ The linearity testbench crashed under the planted switch fault
 --------------------------------------------------------------
 
 With both switches of the 8 LSB pair drained onto IOUTP, B3 moves no differential current. The element self-check divided by that step and the 10 mV probe read the drained current as part of the probed source, so the testbench stopped before it printed the model's SFDR, and a crash is no catch. The self-check now divides by the element's share of the span, the probe subtracts IOUTP with every element off, and the model gives B3 no current, so the fault reaches the row sfdr (37.9 dBc at slow).
+
+Two's complement woke up at mid-scale
+-------------------------------------
+
+The first encoder with the format pin inverted D[7] ahead of the gate that holds D in power-down. The held code was then 128 in two's complement, so the first code latched after power-down was mid-scale instead of 0. The sign bit is now inverted after its hold gate and masked by the same enable, and the encoder testbench checks the first code after exit in both formats.
+
+The element currents took most of the linearity testbench
+---------------------------------------------------------
+
+Each of the 38 element operating points started from scratch with gmin stepping and took about 1.5 s of the slow corner's 99 s in ngspice. The elements alone are now the points of two DC sweeps of the solo index, which start each point from the last solution, and the whole run took 62 s on average in place of 121 s, with the same INL, DNL and gradient INL and model_inl within 4e-8 LSB on one netlist (Run time in the README).
+
+The driver's clock gate never closed
+------------------------------------
+
+The enable latch of the driver's clock gate kept its state through a minimum-size keeper (0.15 um by 0.13 um), which overpowered the PMOS of its pass gate, so the enable stayed high and the clock chain ran on in power-down. The keeper is now 1 um long, and the pass gate writes it at every corner.
+
+The gate-line pull-ups drew milliamperes in power-down
+------------------------------------------------------
+
+With pull-ups of 2 um on VBP and VBC, the 15 pF of array gates took about 250 ns to charge, and the mean AVDD current over the power-down periods came to about 1.6 mA. The pull-ups are now 60 um wide and driven by a buffer of their own (release), so both lines reach AVDD within a few periods.
+
+The shield node of the level shifter was kicked below VSS
+---------------------------------------------------------
+
+The protection gates of the level shifter sit on shield, a node biased by a few nA. The shifter's edges coupled it to -0.3 V, which put 3.57 V across the protection devices at typical. A 1 pF cap_cmim from shield to AVDD now takes the charge of the edges.
+
+The bias entered power-down slowly at the slow corner
+-----------------------------------------------------
+
+At slow, sleep rose slowly and release kept a high low level through body effect, so VBC took about 40 ns to reach AVDD and the power-down current read 17 to 30 uA. The shifter's pull-ups and pull-downs were made stronger, the buffer device xrs got a well of its own, and the VBC pull-up was widened.
+
+The DVDD-absent run forward-biased the driver
+---------------------------------------------
+
+The first run with DVDD at 0 V kept PD at DVDD levels from the testbench's source, and the driver's clock-gate pass gate then forward-biased its wells into the dead DVDD, about 5 mA. The run with DVDD absent now holds PD and CLK at 0 V too, as a powered-down host would.
+
+The bias's power-down logic stalled the DC sessions at typical and fast
+----------------------------------------------------------------------
+
+With the power-down logic in fogs_bias, an operating point of the linearity testbench from scratch took about 6000 Newton iterations through gmin stepping whenever an element was steered to IOUTP, against about 300 with every element on IOUTN, and the solo sweeps and the probe, which started from such states, took four times as long at typical and fast. pass, the gate of the reference cut, was charged through a diode that then carried femtoamperes, and its DC value wandered by 0.2 mV from one sweep point to the next. A three-diode chain now draws a few nA through that diode, the testbench gives the logic's nodes rough starting values with .nodeset, and every analysis of the session starts from every element on IOUTN: the solo sweeps run down from every element off, and the probe reaches its element by a two-point sweep of the solo index. No sweep point of the three corners falls back to gmin stepping since. A mirror of the shield reference into sleep and pull-downs on the detector's clamp were tried as well and made the slow corner worse, so they were not kept.
+
+The model's first latched code was unknown
+------------------------------------------
+
+The encoder's awake flag has no reset, so in the model's own testbenches the first code that the model registered was X. Every generated model testbench now starts with two periods of code 0, which clock the flag before the first measured code.

@@ -7,8 +7,13 @@ export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 # one thread, so that a run repeats exactly
 export NUM_CORES = 1
 
-# every output leaves through its own and-or gate
-export SYNTH_KEEP_MODULES = fogs_encoder_gate
+# every output leaves through its own and-or gate, and every data bit enters
+# through its own hold gate
+export SYNTH_KEEP_MODULES = fogs_encoder_gate fogs_encoder_hold
+
+# buffers on the outputs only, so that a toggling D in power-down meets no cell
+# ahead of its hold gate
+export BUFFER_PORTS_ARGS = -outputs
 
 # the macrocell's DVDD corners, 1.08 V at 125 C and 1.32 V at -40 C
 export CORNERS = slow fast

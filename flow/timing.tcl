@@ -24,14 +24,17 @@ foreach corner $::env(CORNERS) {
   }
 }
 
-# setup requirement of every output, to show the falling-edge constraint in force
+# setup and hold requirement of every output, to show the falling-edge setup and the
+# rising-edge hold constraints in force
 set outputs [get_ports {T[*] B[*]}]
 foreach corner $::env(CORNERS) {
   foreach port $outputs {
     set name [get_full_name $port]
-    foreach path_end [find_timing_paths -to $port -path_delay max -scenes $corner] {
-      set edge [$path_end target_clk_edge]
-      lappend lines "required $corner $name [$path_end data_required_time] [$edge transition] [$path_end slack]"
+    foreach {check min_max} {required max hold min} {
+      foreach path_end [find_timing_paths -to $port -path_delay $min_max -scenes $corner] {
+        set edge [$path_end target_clk_edge]
+        lappend lines "$check $corner $name [$path_end data_required_time] [$edge transition] [$path_end slack]"
+      }
     }
   }
 }

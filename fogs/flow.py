@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,9 +9,15 @@ DESIGN = "ihp-sg13g2/fogs_encoder/base"
 CORNERS = ("slow", "fast")
 OUTPUTS = [f"T[{k}]" for k in range(1, 16)] + [f"B[{bit}]" for bit in range(4)]
 
-# the driver's master latch closes 2.5 ns after the rising edge, less its 0.2 ns set-up
+# the driver's master latch closes 2.5 ns after the rising edge, less its 0.2 ns set-up,
+# and its slave latch closes at the rising edge and holds for 0.15 ns
 REQUIRED_NS = 2.3
+HOLD_NS = 0.15
 REQUIRED_TOLERANCE_NS = 0.001
+
+# DVDD of each corner's Liberty, to turn power into supply current
+DVDD = {"slow": 1.08, "fast": 1.32}
+MODES = ("active", "powerdown")
 
 
 class FlowError(ValueError):
@@ -51,8 +58,8 @@ def route_metrics(path):
 
 
 def read_timing(path):
-    """Slacks in ns, output requirements and driver chains from the flow's timing script."""
-    slacks, required, chains = {}, {}, {}
+    """Slacks in ns, output setup and hold requirements and driver chains from the flow's timing script."""
+    slacks, required, holds, chains = {}, {}, {}, {}
     for number, line in enumerate(_read(path).splitlines(), 1):
         fields = line.split()
         if fields and fields[0].startswith("#"):
@@ -60,8 +67,9 @@ def read_timing(path):
         try:
             if fields[0] == "slack" and len(fields) == 4 and fields[1] in CORNERS and fields[2] in ("setup", "hold"):
                 slacks[fields[1], fields[2]] = float(fields[3]) * 1e9
-            elif fields[0] == "required" and len(fields) == 6 and fields[1] in CORNERS:
-                required.setdefault((fields[1], fields[2]), []).append(
+            elif fields[0] in ("required", "hold") and len(fields) == 6 and fields[1] in CORNERS:
+                table = required if fields[0] == "required" else holds
+                table.setdefault((fields[1], fields[2]), []).append(
                     (float(fields[3]) * 1e9, fields[4], float(fields[5]) * 1e9))
             elif fields[0] == "chain" and len(fields) >= 3:
                 chains[fields[1]] = [tuple(item.split(":")) for item in fields[2:]]
@@ -71,7 +79,7 @@ def read_timing(path):
             raise FlowError(f"{path}:{number}: unparsed line {line!r}") from None
         if fields[0] == "chain" and any(len(item) != 2 for item in chains[fields[1]]):
             raise FlowError(f"{path}:{number}: unparsed line {line!r}")
-    return slacks, required, chains
+    return slacks, required, holds, chains
 
 
 def check_slacks(slacks):
@@ -84,24 +92,36 @@ def check_slacks(slacks):
             raise FlowError(f"{check} slack at {corner} is {value:g} ns, no path was timed")
 
 
+def _check_outputs(ends_by_port, check, time_ns, edge, edge_name):
+    worst = {}
+    for corner in CORNERS:
+        for port in OUTPUTS:
+            ends = ends_by_port.get((corner, port))
+            if not ends:
+                raise FlowError(f"{port} has no {check} check at {corner}")
+            for required_ns, required_edge, slack_ns in ends:
+                if required_edge != edge or abs(required_ns - time_ns) > REQUIRED_TOLERANCE_NS:
+                    raise FlowError(f"{port} at {corner} has its {check} requirement at {required_ns:.3f} ns on edge "
+                                    f"{required_edge}, not {time_ns} ns on the {edge_name} edge")
+                if corner not in worst or slack_ns < worst[corner][0]:
+                    worst[corner] = (slack_ns, port)
+    return worst
+
+
 def check_required(required):
     """Every output must be timed against the falling edge, 2.3 ns after the rising one.
 
     Returns the worst output setup slack of each corner, with its port.
     """
-    worst = {}
-    for corner in CORNERS:
-        for port in OUTPUTS:
-            ends = required.get((corner, port))
-            if not ends:
-                raise FlowError(f"{port} has no setup check at {corner}")
-            for time_ns, edge, slack_ns in ends:
-                if edge != "v" or abs(time_ns - REQUIRED_NS) > REQUIRED_TOLERANCE_NS:
-                    raise FlowError(f"{port} at {corner} is required at {time_ns:.3f} ns on edge {edge}, "
-                                    f"not {REQUIRED_NS} ns on the falling edge")
-                if corner not in worst or slack_ns < worst[corner][0]:
-                    worst[corner] = (slack_ns, port)
-    return worst
+    return _check_outputs(required, "setup", REQUIRED_NS, "v", "falling")
+
+
+def check_holds(holds):
+    """Every output must hold until 0.15 ns after the rising edge that launched it.
+
+    Returns the worst output hold slack of each corner, with its port.
+    """
+    return _check_outputs(holds, "hold", HOLD_NS, "^", "rising")
 
 
 def check_chains(chains):
@@ -136,22 +156,72 @@ def design_size(path):
     return count, area
 
 
+def read_power(path):
+    """Annotated pin counts and power in watts (internal, switching, leakage, total) by mode and corner."""
+    annotated, power = {}, {}
+    for number, line in enumerate(_read(path).splitlines(), 1):
+        fields = line.split()
+        if fields and fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "annotated" and len(fields) == 4 and fields[1] in MODES \
+                    and fields[2] in ("vcd", "unannotated"):
+                annotated[fields[1], fields[2]] = int(fields[3])
+            elif fields[0] == "power" and len(fields) == 7 and fields[1] in MODES and fields[2] in CORNERS:
+                power[fields[1], fields[2]] = tuple(float(value) for value in fields[3:])
+            else:
+                raise ValueError
+        except (IndexError, ValueError):
+            raise FlowError(f"{path}:{number}: unparsed line {line!r}") from None
+    return annotated, power
+
+
+def check_power(annotated, power):
+    """Every pin must have its activity from the simulation, and every figure must add up.
+
+    Returns the total power in watts by mode and corner.
+    """
+    totals = {}
+    for mode in MODES:
+        if annotated.get((mode, "vcd"), 0) <= 0:
+            raise FlowError(f"no pin took its activity from the {mode} simulation")
+        if annotated.get((mode, "unannotated")) != 0:
+            raise FlowError(f"{annotated.get((mode, 'unannotated'), 'an unknown number of')} pins have no "
+                            f"activity from the {mode} simulation")
+        for corner in CORNERS:
+            if (mode, corner) not in power:
+                raise FlowError(f"no {mode} power at {corner}")
+            *parts, total = power[mode, corner]
+            if any(not math.isfinite(value) or value < 0 for value in power[mode, corner]) \
+                    or abs(sum(parts) - total) > 1e-6 * max(total, 1e-12) or total <= 0:
+                raise FlowError(f"{mode} power at {corner} is {power[mode, corner]}, not a sum of three parts")
+            totals[mode, corner] = total
+    return totals
+
+
 def figures(work):
     work = Path(work)
     drc_listed = route_violations(work / "reports" / DESIGN / "5_route_drc.rpt")
     drc_errors, antenna_nets = route_metrics(work / "logs" / DESIGN / "5_2_route.json")
     if drc_listed != drc_errors:
         raise FlowError(f"the router's report lists {drc_listed} violations and its metrics {drc_errors}")
-    slacks, required, chains = read_timing(work / "timing.txt")
+    slacks, required, holds, chains = read_timing(work / "timing.txt")
     check_slacks(slacks)
     outputs = check_required(required)
+    output_holds = check_holds(holds)
     cells = check_chains(chains)
     size = design_size(work / "logs" / DESIGN / "6_report.json")
+    power = check_power(*read_power(work / "power.txt"))
+    # the outputs' hold check is one path group among the others, so it is counted in
+    # the worst hold slack; taking both guards against a report that left it out
+    hold = min(min(slacks[corner, "hold"], output_holds[corner][0]) for corner in CORNERS)
     return {
         "violations": drc_errors + antenna_nets,
         "setup_slack_ns": min(slacks[corner, "setup"] for corner in CORNERS),
-        "hold_slack_ns": min(slacks[corner, "hold"] for corner in CORNERS),
-    }, slacks, outputs, cells, size
+        "hold_slack_ns": hold,
+        "encoder_power_mw": max(power["active", corner] for corner in CORNERS) * 1e3,
+        "encoder_powerdown_ua": max(power["powerdown", corner] / DVDD[corner] for corner in CORNERS) * 1e6,
+    }, slacks, (outputs, output_holds), cells, size, power
 
 
 def main():
@@ -159,7 +229,7 @@ def main():
     parser.add_argument("work", help="the flow's WORK_HOME")
     arguments = parser.parse_args()
     try:
-        results, slacks, outputs, cells, (count, area) = figures(arguments.work)
+        results, slacks, (outputs, output_holds), cells, (count, area), power = figures(arguments.work)
     except FlowError as error:
         print(f"flow reports: {error}", file=sys.stderr)
         return 1
@@ -167,6 +237,11 @@ def main():
         print(f"{check} slack at {corner}: {value:.4f} ns", file=sys.stderr)
     for corner, (value, port) in outputs.items():
         print(f"worst output setup slack at {corner}: {value:.4f} ns at {port}", file=sys.stderr)
+    for corner, (value, port) in output_holds.items():
+        print(f"worst output hold slack at {corner}: {value:.4f} ns at {port}", file=sys.stderr)
+    for (mode, corner), value in sorted(power.items()):
+        print(f"{mode} power at {corner}: {value * 1e6:.3f} uW, {value / DVDD[corner] * 1e6:.3f} uA "
+              f"from {DVDD[corner]} V", file=sys.stderr)
     print(f"{count} cells, {area:.1f} um2, fill excluded", file=sys.stderr)
     print(f"every output leaves through its own gate: {' -> '.join(reversed(cells))}", file=sys.stderr)
     for name, value in results.items():

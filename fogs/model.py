@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -22,11 +23,24 @@ SINE_CYCLES = 205
 SINE_SAMPLES = 4096
 SPUR_LIMIT_HZ = 100e6
 LEAD = 2
+WARM = 2
 TIMEOUT_S = 600
 
 
 class ModelError(RuntimeError):
     pass
+
+
+def cell_models():
+    """The kit's Verilog models of its standard cells, for the clock gate that the encoder instantiates."""
+    if not os.environ.get("PDK_ROOT"):
+        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    paths = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
+    for path in paths:
+        if not path.is_file():
+            raise ModelError(f"no cell models at {path}")
+    return paths
 
 
 class Element(NamedTuple):
@@ -35,6 +49,7 @@ class Element(NamedTuple):
     conductance: float
     delay: float
     edge: float
+    glitch: float = 0.0
 
 
 class Run(NamedTuple):
@@ -58,8 +73,9 @@ def _check(elements):
 
 def write_parameters(path, elements, notes=()):
     _check(elements)
-    lines = [f"# {note}" for note in notes] + ["# name current_a conductance_s delay_s edge_s"]
-    lines += [f"{e.name} {e.current:.16e} {e.conductance:.16e} {e.delay:.16e} {e.edge:.16e}" for e in elements]
+    lines = [f"# {note}" for note in notes] + ["# name current_a conductance_s delay_s edge_s glitch_c"]
+    lines += [f"{e.name} {e.current:.16e} {e.conductance:.16e} {e.delay:.16e} {e.edge:.16e} {e.glitch:.16e}"
+              for e in elements]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -69,8 +85,8 @@ def read_parameters(path):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 5:
-            raise ModelError(f"{path}:{number}: expected NAME current_a conductance_s delay_s edge_s: '{line}'")
+        if len(fields) != 6:
+            raise ModelError(f"{path}:{number}: expected NAME current_a conductance_s delay_s edge_s glitch_c: '{line}'")
         try:
             values = [float(field) for field in fields[1:]]
         except ValueError:
@@ -132,6 +148,7 @@ def _bench(total, lead):
 module fogs_model_bench;
     localparam int  TOTAL = {total};
     localparam int  LEAD = {lead};
+    localparam int  WARM = {WARM};
     localparam int  BINS = {BINS};
     localparam real PERIOD = {PERIOD_PS:.1f};
 
@@ -144,15 +161,19 @@ module fogs_model_bench;
     real average [BINS];
 
     fogs_dac #(.REFRESH_PS(0.0)) dut (
-        .CLK(clk), .RST_N(reset_n), .D(code), .IOUTP(ioutp), .IOUTN(ioutn), .VOUTP(voutp), .VOUTN(voutn)
+        .CLK(clk), .RST_N(reset_n), .PD(1'b0), .FORMAT(1'b0), .D(code),
+        .IOUTP(ioutp), .IOUTN(ioutn), .VOUTP(voutp), .VOUTN(voutn)
     );
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // a code set at a fall is registered at the next rise and latched at the fall after it
+    // a code set at a fall is registered at the next rise and latched at the fall after it.
+    // The record starts after WARM periods of code 0, so every encoder register has been
+    // clocked and holds a known value before the first code arrives.
     initial begin
         $readmemh("codes.hex", codes);
         #(PERIOD / 5) reset_n = 1'b1;
+        repeat (WARM) @(negedge clk);
         for (int n = 0; n < TOTAL; n++) begin
             code = codes[n];
             @(negedge clk);
@@ -161,7 +182,7 @@ module fogs_model_bench;
 
     // charge into the loads at every bin boundary, from the fall that latches each code
     initial begin
-        @(negedge clk);
+        repeat (WARM + 1) @(negedge clk);
         dut.core.load_state($realtime, vp, vn, qp, qn);
         charge = qp - qn;
         for (int n = 0; n < TOTAL; n++) begin
@@ -199,7 +220,9 @@ def run(parameters, codes, folder, lead=LEAD):
     (folder / "codes.hex").write_text("".join(f"{code:02x}\n" for code in sequence))
     (folder / "model_bench.sv").write_text(_bench(sequence.size, lead))
 
-    compile_log = _call(["iverilog", "-g2012", "-o", "model.vvp", str(ENCODER), str(MODEL), "model_bench.sv"], folder)
+    libraries = [option for path in cell_models() for option in ("-l", str(path))]
+    compile_log = _call(["iverilog", "-g2012", "-o", "model.vvp", str(ENCODER), str(MODEL), "model_bench.sv", *libraries],
+                        folder)
     (folder / "iverilog.log").write_text(compile_log)
     log = _call(["vvp", "-n", "model.vvp", f"+parameters={Path(parameters).resolve()}"], folder)
     (folder / "model.log").write_text(log)
@@ -208,6 +231,107 @@ def run(parameters, codes, folder, lead=LEAD):
                          + next(line for line in log.splitlines() if re.match(r"(ERROR|FATAL|WARNING)", line)))
 
     return parse_log(log, codes.size, folder / "model.log")
+
+
+def _wave_bench(total, step_ps):
+    return f"""`timescale 1ps/1fs
+
+module fogs_model_wave;
+    localparam int  TOTAL = {total};
+    localparam int  WARM = {WARM};
+    localparam real PERIOD = {PERIOD_PS:.1f};
+    localparam real STEP = {step_ps:.6f};
+
+    logic clk = 1'b0;
+    logic reset_n = 1'b0;
+    logic [7:0] code = 8'd0;
+    logic [7:0] codes [TOTAL];
+    wire real ioutp, ioutn, voutp, voutn;
+    real vp, vn, qp, qn;
+
+    fogs_dac #(.REFRESH_PS(0.0)) dut (
+        .CLK(clk), .RST_N(reset_n), .PD(1'b0), .FORMAT(1'b0), .D(code),
+        .IOUTP(ioutp), .IOUTN(ioutn), .VOUTP(voutp), .VOUTN(voutn)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    initial begin
+        $readmemh("codes.hex", codes);
+        #(PERIOD / 5) reset_n = 1'b1;
+        repeat (WARM) @(negedge clk);
+        for (int n = 0; n < TOTAL; n++) begin
+            code = codes[n];
+            @(negedge clk);
+        end
+    end
+
+    // differential load voltage on a fixed grid from the fall that latches the first code
+    initial begin
+        real start;
+        repeat (WARM + 1) @(negedge clk);
+        start = $realtime;
+        for (int i = 0; i <= int'(TOTAL * PERIOD / STEP); i++) begin
+            #(start + i * STEP - $realtime);
+            dut.core.load_state($realtime, vp, vn, qp, qn);
+            $display("wave %.6f %.17e", $realtime, vp - vn);
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def waveform(parameters, codes, folder, step_ps=1.0):
+    """Differential load voltage on a grid of step_ps, and the CLK fall that latches each code.
+
+    Times are in seconds from the start of the simulation.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise ModelError("codes must be a one-dimensional integer sequence")
+    if codes.min() < 0 or codes.max() > 255:
+        raise ModelError("codes must lie in 0 .. 255")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "codes.hex").write_text("".join(f"{code:02x}\n" for code in codes))
+    (folder / "model_wave.sv").write_text(_wave_bench(codes.size, step_ps))
+    libraries = [option for path in cell_models() for option in ("-l", str(path))]
+    compile_log = _call(["iverilog", "-g2012", "-o", "model.vvp", str(ENCODER), str(MODEL), "model_wave.sv", *libraries],
+                        folder)
+    (folder / "iverilog.log").write_text(compile_log)
+    log = _call(["vvp", "-n", "model.vvp", f"+parameters={Path(parameters).resolve()}"], folder)
+    (folder / "model.log").write_text(log)
+    problems = [line for line in log.splitlines() if re.match(r"(ERROR|FATAL|WARNING)", line)]
+    if problems:
+        raise ModelError(f"the model reported a problem in {folder}/model.log: {problems[0]}")
+    times, values = parse_wave(log, codes.size * PERIOD_PS / step_ps + 1, folder / "model.log")
+    falls = (WARM + 1 + np.arange(codes.size)) * PERIOD_PS * 1e-12
+    return times, values, falls
+
+
+def parse_wave(log, count, where="the model log"):
+    """Times in seconds and values from the lines 'wave T_PS VALUE'."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:1] != ["wave"]:
+            continue
+        try:
+            if len(fields) != 3:
+                raise ValueError
+            row = [float(fields[1]) * 1e-12, float(fields[2])]
+            if not all(math.isfinite(value) for value in row):
+                raise ValueError
+        except ValueError:
+            raise ModelError(f"unreadable line in {where}: '{line}'") from None
+        rows.append(row)
+    if len(rows) != int(round(count)):
+        raise ModelError(f"the model printed {len(rows)} samples of {int(round(count))}, see {where}")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ModelError(f"the samples in {where} are not in time order")
+    return table[:, 0], table[:, 1]
 
 
 def parse_log(log, count, where="the model log"):
@@ -294,3 +418,115 @@ def edge_10_90(times, values, start, stop):
     low = crossing(times, values, first + 0.1 * (last - first), start, rising)
     high = crossing(times, values, first + 0.9 * (last - first), start, rising)
     return high - low
+
+
+def window_mean(times, values, start, stop):
+    grid = np.linspace(start, stop, 51)
+    return float(np.mean(np.interp(grid, times, values)))
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral of a sampled waveform from start to stop."""
+    inside = (times > start) & (times < stop)
+    t = np.concatenate(([start], times[inside], [stop]))
+    v = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
+
+
+def last_crossing(times, values, level, start, stop):
+    """Last time between start and stop at which values pass level, linearly interpolated."""
+    inside = (times > start) & (times < stop)
+    t = np.concatenate(([start], times[inside], [stop]))
+    v = np.concatenate(([np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)])) - level
+    hits = np.flatnonzero(((v[:-1] < 0) & (v[1:] >= 0)) | ((v[:-1] > 0) & (v[1:] <= 0)))
+    if not hits.size:
+        raise ModelError(f"no crossing of {level:g} between {start:g} and {stop:g}")
+    index = hits[-1]
+    return float(t[index] + (t[index + 1] - t[index]) * v[index] / (v[index] - v[index + 1]))
+
+
+def settling_time(times, values, fall, end, lsb, window=0.5e-9):
+    """From the fall to the instant at which the output enters 0.5 LSB of its final value for good.
+
+    The final value is the mean over the last window before end.
+    """
+    if not lsb > 0:
+        raise ModelError(f"the LSB is {lsb:g}, it must be positive")
+    final = window_mean(times, values, end - window, end)
+    inside = (times > fall) & (times <= end)
+    t, v = times[inside], values[inside] - final
+    outside = np.flatnonzero(np.abs(v) > 0.5 * lsb)
+    if not outside.size:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= t.size:
+        raise ModelError(f"the output is still outside 0.5 LSB at {end:g}")
+    edge = 0.5 * lsb * np.sign(v[index])
+    return float(t[index] + (t[index + 1] - t[index]) * (v[index] - edge) / (v[index] - v[index + 1]) - fall)
+
+
+def glitch_area(times, values, fall, end, window=0.5e-9):
+    """Net area between the output and an ideal step at its last 50 % crossing, from fall to end.
+
+    The levels are the means over the window before the fall and the last window before end.
+    """
+    before = window_mean(times, values, fall - window, fall)
+    after = window_mean(times, values, end - window, end)
+    crossing = last_crossing(times, values, (before + after) / 2, fall, end)
+    return integral(times, values, fall, end) - before * (crossing - fall) - after * (end - crossing)
+
+
+def _directions(name, values):
+    if not isinstance(values, dict) or set(values) != {"up", "down"}:
+        raise ModelError(f"{name} needs exactly the directions up and down, not {values!r}")
+    numbers = {}
+    for direction, value in values.items():
+        try:
+            numbers[direction] = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"{name} {direction} is not a number: {value!r}") from None
+        if not math.isfinite(numbers[direction]):
+            raise ModelError(f"{name} {direction} is {value}")
+    return numbers
+
+
+def settling_error_pct(model_settling, transistor_settling):
+    """Worst of both directions of 100 |model - transistors| / transistors."""
+    ours = _directions("model settling", model_settling)
+    theirs = _directions("transistor settling", transistor_settling)
+    for direction, value in theirs.items():
+        if not value > 0:
+            raise ModelError(f"transistor settling {direction} is {value:g}, it must be positive")
+    return max(100 * abs(ours[direction] - theirs[direction]) / theirs[direction] for direction in theirs)
+
+
+def glitch_error(model_area, transistor_area):
+    """Worst of both directions of |model area - transistor area|."""
+    ours = _directions("model glitch", model_area)
+    theirs = _directions("transistor glitch", transistor_area)
+    return max(abs(ours[direction] - theirs[direction]) for direction in theirs)
+
+
+def excess_dbc(bins, codes, settled, cycles=SINE_CYCLES, limit_hz=SPUR_LIMIT_HZ, period_ps=PERIOD_PS):
+    """Largest spur of the output less the ideal quantised record, against the output's carrier.
+
+    The ideal record is the least-squares line of the settled currents against the codes,
+    held over every bin of its period. The carrier's own bin is left out, so a gain or a
+    delay common to every element does not count.
+    """
+    bins = np.asarray(bins, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    settled = np.asarray(settled, dtype=float)
+    if bins.ndim != 2 or codes.shape != (bins.shape[0],) or settled.shape != codes.shape:
+        raise ModelError("bins need one row, and codes and settled currents one entry, for every sample")
+    if not (np.all(np.isfinite(bins)) and np.all(np.isfinite(settled))):
+        raise ModelError("the record holds a value that is not finite")
+    slope, offset = np.polyfit(codes, settled, 1)
+    ideal = np.repeat((offset + slope * codes)[:, None], bins.shape[1], axis=1)
+    difference = np.abs(np.fft.rfft((bins - ideal).ravel()))
+    carrier = np.abs(np.fft.rfft(bins.ravel()))[cycles]
+    limit_bin = int(math.floor(limit_hz * bins.shape[0] * period_ps * 1e-12 + 1e-9))
+    if not 0 < cycles <= limit_bin < difference.size or not carrier > 0:
+        raise ModelError(f"no carrier at bin {cycles} below bin {limit_bin}")
+    spur = np.delete(difference[1:limit_bin + 1], cycles - 1).max()
+    return float(20 * np.log10(spur / carrier)) if spur > 0 else float("-inf")

@@ -4,6 +4,7 @@ module fogs_dac_core #(
     parameter real REFRESH_PS = 10.0
 ) (
     input  wire        CLK,
+    input  wire        PD,
     input  wire [15:1] T,
     input  wire [3:0]  B,
     output real        IOUTP,
@@ -14,7 +15,8 @@ module fogs_dac_core #(
     localparam int  COUNT = 19;
     localparam int  POINTS = 3 * COUNT + 1;
     localparam real LOAD_OHMS = 75.0;
-    localparam real LOAD_FARADS = 2e-12;
+    // the bench's 2 pF and the 150 fF output wire of fogs_core on each side
+    localparam real LOAD_FARADS = 2.15e-12;
     localparam real PS = 1e-12;
     localparam real HALF_FS = 0.0005;
     localparam real NEVER = 1e300;
@@ -22,11 +24,15 @@ module fogs_dac_core #(
     // a linear ramp takes 0.8 of its length from 10 to 90 %
     localparam real RAMP_PER_EDGE = 1.25;
 
-    // element parameters, T1 to T15 then B0 to B3
+    // element parameters, T1 to T15 then B0 to B3, and the currents and conductances in force,
+    // which power-down sets to zero
+    real current_on [COUNT];
+    real conductance_on [COUNT];
     real current [COUNT];
     real conductance [COUNT];
     real instant [COUNT];
     real transition [COUNT];
+    real glitch [COUNT];
     real current_sum;
     real conductance_sum;
 
@@ -40,13 +46,15 @@ module fogs_dac_core #(
     bit  on_to [COUNT];
 
     // breakpoints since the last fall: IOUTP source current just after each, its slope per ps
-    // up to the next, and the element conductance on IOUTP from each on. The slope is taken
-    // at the middle of the segment because a zero edge makes the current a step at a breakpoint.
+    // up to the next, the element conductance on IOUTP from each on, and the glitch charge
+    // thrown into IOUTP at each (IOUTN takes the negative). The slope is taken at the middle
+    // of the segment because a zero edge makes the current a step at a breakpoint.
     int  point_count;
     real point_time [POINTS];
     real point_source [POINTS];
     real point_slope [POINTS];
     real point_conductance [POINTS];
+    real point_kick [POINTS];
 
     // load state at state_time
     real state_time;
@@ -56,6 +64,8 @@ module fogs_dac_core #(
     real charge_n;
 
     bit   ready = 1'b0;
+    bit   powered = 1'b1;
+    bit   clock_enable = 1'b1;
     logic previous_clock = 1'bx;
     event latched;
 
@@ -187,7 +197,19 @@ module fogs_dac_core #(
             point_source[j] = sum;
             point_slope[j] = half > 0.0 ? (middle - sum) / half : 0.0;
             point_conductance[j] = on_p;
+            point_kick[j] = 0.0;
+            for (int m = 0; m < moving_count; m++)
+                if (on_from[moving[m]] != on_to[moving[m]] && crossing[moving[m]] - point_time[j] <= HALF_FS
+                        && point_time[j] - crossing[moving[m]] <= HALF_FS)
+                    point_kick[j] += (on_to[moving[m]] ? 0.5 : -0.5) * glitch[moving[m]];
         end
+    endtask
+
+    task kick(input real charge, inout real vp, inout real vn, inout real qp, inout real qn);
+        vp += charge / LOAD_FARADS;
+        vn -= charge / LOAD_FARADS;
+        qp += charge;
+        qn -= charge;
     endtask
 
     // one output over h seconds with the source current a0 + a1 t into G and the load:
@@ -206,7 +228,8 @@ module fogs_dac_core #(
         voltage = final_voltage;
     endtask
 
-    // load voltages and delivered charges at t (ps), from the committed state, without committing
+    // load voltages and delivered charges at t (ps), from the committed state, without committing.
+    // A glitch charge is in the state from its breakpoint on.
     task load_state(input real t, output real vp, output real vn, output real qp, output real qn);
         real from, to, source, slope, on_p;
         int j;
@@ -224,8 +247,10 @@ module fogs_dac_core #(
             settle(source, slope, 1.0 / LOAD_OHMS + on_p, (to - from) * PS, vp, qp);
             settle(current_sum - source, -slope, 1.0 / LOAD_OHMS + conductance_sum - on_p, (to - from) * PS, vn, qn);
             from = to;
-            if (j + 1 < point_count && point_time[j + 1] <= from + HALF_FS)
+            if (j + 1 < point_count && point_time[j + 1] <= from + HALF_FS) begin
                 j++;
+                kick(point_kick[j], vp, vn, qp, qn);
+            end
         end
     endtask
 
@@ -266,7 +291,7 @@ module fogs_dac_core #(
     task read_parameters;
         string path, line, name, extra;
         int file, fields, count, number;
-        real i, g, d, e;
+        real i, g, d, e, q;
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "fogs_dac_core: no parameter file, give +parameters=PATH");
         file = $fopen(path, "r");
@@ -278,29 +303,52 @@ module fogs_dac_core #(
             number++;
             if ($sscanf(line, "%s", name) != 1 || name[0] == "#")
                 continue;
-            fields = $sscanf(line, "%s %f %f %f %f %s", name, i, g, d, e, extra);
-            if (fields != 5)
-                $fatal(1, "%s:%0d: expected NAME current_a conductance_s delay_s edge_s: %s", path, number, line);
+            fields = $sscanf(line, "%s %f %f %f %f %f %s", name, i, g, d, e, q, extra);
+            if (fields != 6)
+                $fatal(1, "%s:%0d: expected NAME current_a conductance_s delay_s edge_s glitch_c: %s", path, number, line);
             if (count == COUNT)
                 $fatal(1, "%s:%0d: more than %0d elements", path, number, COUNT);
             if (name != element_name(count))
                 $fatal(1, "%s:%0d: element %s where %s belongs", path, number, name, element_name(count));
-            if (!finite(i) || !finite(g) || !finite(d) || !finite(e))
+            if (!finite(i) || !finite(g) || !finite(d) || !finite(e) || !finite(q))
                 $fatal(1, "%s:%0d: a value is not finite", path, number);
             if (d < 0.0 || e < 0.0)
                 $fatal(1, "%s:%0d: negative delay or edge", path, number);
             if (d < e * RAMP_PER_EDGE / 2.0)
                 $fatal(1, "%s:%0d: delay %g s is below 0.625 of the edge %g s, so the edge would start before the CLK fall",
                        path, number, d, e);
-            current[count] = i;
-            conductance[count] = g;
+            current_on[count] = i;
+            conductance_on[count] = g;
             instant[count] = d;
             transition[count] = e;
+            glitch[count] = q;
             count++;
         end
         $fclose(file);
         if (count != COUNT)
             $fatal(1, "%s: %0d elements, not %0d", path, count, COUNT);
+    endtask
+
+    // the bias turns off and on at once, so currents and conductances step and the loads follow
+    task set_power(input bit on);
+        real now;
+        now = $realtime;
+        if (ready)
+            advance(now);
+        powered = on;
+        current_sum = 0.0;
+        conductance_sum = 0.0;
+        for (int k = 0; k < COUNT; k++) begin
+            current[k] = on ? current_on[k] : 0.0;
+            conductance[k] = on ? conductance_on[k] : 0.0;
+            current_sum += current[k];
+            conductance_sum += conductance[k];
+        end
+        if (ready) begin
+            build_points(now);
+            update_outputs();
+            -> latched;
+        end
     endtask
 
     // the ramp is centred on the switching instant, and a ramp still running at the
@@ -328,6 +376,7 @@ module fogs_dac_core #(
             ramp_stop[k] = quantized(now + (instant[k] + RAMP_PER_EDGE / 2.0 * transition[k]) / PS);
         end
         build_points(now);
+        kick(point_kick[0], voltage_p, voltage_n, charge_p, charge_n);
         update_outputs();
         -> latched;
     endtask
@@ -335,11 +384,8 @@ module fogs_dac_core #(
     // start settled with every element on IOUTN
     initial begin
         read_parameters();
-        current_sum = 0.0;
-        conductance_sum = 0.0;
+        set_power(PD !== 1'b1);
         for (int k = 0; k < COUNT; k++) begin
-            current_sum += current[k];
-            conductance_sum += conductance[k];
             share_from[k] = 0.0;
             share_to[k] = 0.0;
             on_from[k] = 1'b0;
@@ -355,14 +401,28 @@ module fogs_dac_core #(
         charge_p = 0.0;
         charge_n = 0.0;
         ready = 1'b1;
+        if (powered != (PD !== 1'b1))
+            set_power(PD !== 1'b1);
         update_outputs();
     end
 
-    // only a fall from 1 to 0 latches, so the clock's first value at time 0 does not
+    // only a fall from 1 to 0 latches, so the clock's first value at time 0 does not.
+    // The driver's clock gate takes PD while CLK is low, so no fall latches in power-down.
     always @(CLK) begin
-        if (ready && previous_clock === 1'b1 && CLK === 1'b0)
+        if (ready && previous_clock === 1'b1 && CLK === 1'b0 && clock_enable)
             latch();
         previous_clock = CLK;
+        if (CLK === 1'b0)
+            clock_enable = PD !== 1'b1;
+    end
+
+    always @(PD) begin
+        if (CLK === 1'b0)
+            clock_enable = PD !== 1'b1;
+        if (PD !== 1'b0 && PD !== 1'b1)
+            $error("fogs_dac_core: PD is %b, taken as low", PD);
+        if (ready && powered != (PD !== 1'b1))
+            set_power(PD !== 1'b1);
     end
 
     // outputs follow every breakpoint, and every REFRESH_PS in between when it is positive
@@ -395,6 +455,8 @@ module fogs_dac #(
 ) (
     input  wire       CLK,
     input  wire       RST_N,
+    input  wire       PD,
+    input  wire       FORMAT,
     input  wire [7:0] D,
     output real       IOUTP,
     output real       IOUTN,
@@ -404,9 +466,9 @@ module fogs_dac #(
     wire [15:1] T;
     wire [3:0]  B;
 
-    fogs_encoder encoder (.CLK(CLK), .RST_N(RST_N), .D(D), .T(T), .B(B));
+    fogs_encoder encoder (.CLK(CLK), .RST_N(RST_N), .PD(PD), .FORMAT(FORMAT), .D(D), .T(T), .B(B));
 
     fogs_dac_core #(.REFRESH_PS(REFRESH_PS)) core (
-        .CLK(CLK), .T(T), .B(B), .IOUTP(IOUTP), .IOUTN(IOUTN), .VOUTP(VOUTP), .VOUTN(VOUTN)
+        .CLK(CLK), .PD(PD), .T(T), .B(B), .IOUTP(IOUTP), .IOUTN(IOUTN), .VOUTP(VOUTP), .VOUTN(VOUTN)
     );
 endmodule

@@ -12,19 +12,68 @@ module fogs_encoder_gate (
     assign element = row | (row_below & column);
 endmodule
 
+// one and gate per data bit, kept so that D meets this gate before any other cell and
+// a toggling D stops here while the register sleeps
+(* keep_hierarchy *)
+module fogs_encoder_hold (
+    input  logic data,
+    input  logic enable,
+    output logic held
+);
+    assign held = data & enable;
+endmodule
+
 module fogs_encoder (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic [7:0] D,
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        PD,
+    input  logic        FORMAT,
+    input  logic [7:0]  D,
     output logic [15:1] T,
     output logic [3:0]  B
 );
     logic [7:0] code;
 
-    // input register
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) code <= '0;
-        else        code <= D;
+    // register clock, stopped in power-down
+    logic register_clock;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK (CLK),
+        .GATE(!PD),
+        .GCLK(register_clock)
+    );
+
+    // awake falls with PD and rises at the first register edge after exit, so D stays
+    // held through that edge and the first code after exit is 0
+    logic awake;
+
+    always_ff @(posedge register_clock or posedge PD)
+        if (PD) awake <= 1'b0;
+        else    awake <= 1'b1;
+
+    logic [7:0] held;
+
+    for (genvar bit_index = 0; bit_index < 8; bit_index++) begin : hold
+        fogs_encoder_hold gate (
+            .data  (D[bit_index]),
+            .enable(awake),
+            .held  (held[bit_index])
+        );
+    end
+
+    // input register, two's complement by inverting the sign bit
+    logic [7:0] next_code;
+
+    assign next_code = {awake & (held[7] ^ FORMAT), held[6:0]};
+
+    // cleared by reset and all through power-down
+    logic clear_n;
+
+    assign clear_n = RST_N & !PD;
+
+    always_ff @(posedge register_clock or negedge clear_n)
+        if (!clear_n) code <= '0;
+        else          code <= next_code;
 
     // rows and columns, thermometer of two bits each
     // R[-1] = 1, R[3] = 0 and C[3] = 0

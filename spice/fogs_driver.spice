@@ -29,15 +29,30 @@ XGNN  GN SLAVE_N VSS VSS sg13_lv_nmos w={wpd} l=0.13u $ same as GP
 XGNP  GN SLAVE_N DVDD DVDD sg13_lv_pmos w={wpu} l=0.13u $ same as GP
 .ends
 
-.subckt fogs_driver DVDD VSS CLK T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
+.subckt fogs_driver DVDD VSS CLK PD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 B0 B1 B2 B3
 + GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GPB0 GPB1 GPB2 GPB3
 + GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GNB0 GNB1 GNB2 GNB3
 
-* clock buffer chain
-XCKNN CKN CLK VSS VSS sg13_lv_nmos w=3u l=0.13u $ CKN fall is not critical, keeps CLK load low
+* clock gate
+* the latch takes PD only while CLK is low, when both nand outputs are held high whatever ENABLE does
+XGCN  CLK_N CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ latch clock, small because it runs in power-down
+XGCP  CLK_N CLK DVDD DVDD sg13_lv_pmos w=0.3u l=0.13u $ same
+XGTN  PD CLK_N HOLD VSS sg13_lv_nmos w=0.3u l=0.13u $ open while CLK is low, PD is driven from the pin
+XGTP  PD CLK HOLD DVDD sg13_lv_pmos w=0.3u l=0.13u $ same
+XGIN  ENABLE HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the four enable gates of the nands
+XGIP  ENABLE HOLD DVDD DVDD sg13_lv_pmos w=2u l=0.13u $ same
+XGKN  HOLD ENABLE VSS VSS sg13_lv_nmos w=0.15u l=1u $ keeper, long so the pass gate wins from the pin
+XGKP  HOLD ENABLE DVDD DVDD sg13_lv_pmos w=0.15u l=1u $ same
+
+* clock buffer chain, its first two stages are nands with ENABLE
+XCKNN CKN CLK CKN_S VSS sg13_lv_nmos w=3u l=0.13u $ CKN fall is not critical, keeps CLK load low
+XCKNE CKN_S ENABLE VSS VSS sg13_lv_nmos w=6u l=0.13u $ static in operation, twice XCKNN so the fall slows little
 XCKNP CKN CLK DVDD DVDD sg13_lv_pmos w=32u l=0.13u ng=4 $ CKN rise opens 20 slaves, spine load
-XCBN  CLK_B CLK VSS VSS sg13_lv_nmos w=2u l=0.13u $ predriver for CK
+XCKNH CKN ENABLE DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u $ holds CKN high in power-down, small to load CKN little
+XCBN  CLK_B CLK CLK_BS VSS sg13_lv_nmos w=2u l=0.13u $ predriver for CK
+XCBE  CLK_BS ENABLE VSS VSS sg13_lv_nmos w=4u l=0.13u $ static in operation, twice XCBN
 XCBP  CLK_B CLK DVDD DVDD sg13_lv_pmos w=6u l=0.13u ng=2 $ fast rise, so CK falls soon after CKN
+XCBH  CLK_B ENABLE DVDD DVDD sg13_lv_pmos w=0.5u l=0.13u $ holds CLK_B high in power-down
 XCKN  CK CLK_B VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ CK fall opens the slave PMOS gates
 XCKP  CK CLK_B DVDD DVDD sg13_lv_pmos w=4u l=0.13u ng=2 $ CK rise is not critical
 

@@ -138,3 +138,23 @@ def test_area_for_joint_yield_lies_between_a_failing_and_a_passing_area():
     assert curve[1][4] >= 0.999
     with pytest.raises(ValueError, match="joint yield"):
         inl_yield.area_for_joint_yield(ideal_elements(), 0.999, 200, a_vt, a_beta, seed=3, high_um2=1e-3, low_um2=1e-4)
+
+
+def test_encoder_figures_are_added_to_the_power_rows(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("violations = 0\nencoder_power_mw = 0.5\nencoder_powerdown_ua = 2.5\n")
+    values = {"power": {"typical": [14.0]}, "powerdown_current": {"typical": [1.0], "slow": [4.0], "fast": [2.0]}}
+    text = " ".join(datasheet.sum_lines(values, log))
+    assert "14.5 mW at typical" in text and "6.5 uA in power-down" in text
+
+
+@pytest.mark.parametrize("text", ["encoder_power_mw = 0.5\n", "encoder_power_mw = 0.5\nencoder_power_mw = 0.6\n"
+                                  "encoder_powerdown_ua = 1\n", "encoder_power_mw = x\nencoder_powerdown_ua = 1\n"])
+def test_missing_or_garbled_encoder_figure_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    values = {"power": {"typical": [14.0]}, "powerdown_current": {corner: [1.0] for corner in datasheet.CORNERS}}
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sum_lines(values, log)
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.sum_lines(values, tmp_path / "none.log")

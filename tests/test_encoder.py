@@ -36,3 +36,12 @@ def test_model_errors_add_to_failures():
 def test_no_single_failures_line_fails(output):
     with pytest.raises(encoder.BenchError):
         encoder.count_failures(output)
+
+
+def test_kit_timing_messages_are_counted():
+    log = ("/kit/sg13g2_stdcell.v:3213: sorry: ifnone with an edge-sensitive path is not supported.\n" * 3
+           + "benches/encoder_tb.sv:12: warning: something else\n")
+    assert encoder.compile_messages(log).splitlines() == [
+        "benches/encoder_tb.sv:12: warning: something else",
+        "iverilog: 3 edge-sensitive ifnone paths of the kit's cell models dropped (timing only)"]
+    assert encoder.compile_messages("") == ""

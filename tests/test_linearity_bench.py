@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -73,7 +74,7 @@ def test_elements_out_of_order_are_refused(tmp_path):
 
 def test_missing_probe_is_refused():
     with pytest.raises(bench.BenchError):
-        bench.parse_probe("probe before\npositive = 1e-4\n")
+        bench.parse_probe("probe_before = 1e-4\n")
 
 
 def states(order, tmp_path):
@@ -265,89 +266,272 @@ def test_drained_element_gets_no_current():
 
 DVDD = 1.08
 FALLS = [0.55e-9, 5.55e-9, 10.55e-9, 15.55e-9]
+UNIT = 4e-3 / 255
 
 
-def slice_waves(delays, edges, currents, times=np.arange(0, 17.2e-9, 5e-12)):
-    """Synthetic slice: linear gate and output ramps centred on each element's crossing."""
+def ramp(times, at, length):
+    return np.clip((times - at) / length + 0.5, 0, 1)
+
+
+def pulse(times, at, charge, width=40e-12):
+    """A triangle of the given area that ends at `at`."""
+    return charge / width * np.clip(1 - np.abs(times - at + width) / width, 0, None)
+
+
+def slice_waves(timing, currents, times=np.arange(0, 17.2e-9, 2e-12)):
+    """Synthetic slice: gate ramps at each element's gate delay, and an output that crosses 50 %
+    at its instant, with the glitch charge thrown before its ramp starts."""
     clock = np.full(times.size, DVDD)
     for fall in FALLS:
         clock -= DVDD * np.clip((times - fall + 0.05e-9) / 0.1e-9, 0, 1)
         clock += DVDD * np.clip((times - fall - 2.45e-9) / 0.1e-9, 0, 1)
     waves = {"v(clk)": clock}
-    for element in bench.SLICE_ELEMENTS:
+    for element in bench.ELEMENTS:
+        gate, instant, edge, charge = timing[element]
         positive, negative = (name.lower() for name in bench.gate_names(element))
-        on_at, off_at = FALLS[2] + delays[element][0], FALLS[3] + delays[element][1]
-        on = np.clip((times - on_at) / 0.1e-9 + 0.5, 0, 1) - np.clip((times - off_at) / 0.1e-9 + 0.5, 0, 1)
+        on = ramp(times, FALLS[2] + gate, 0.1e-9) - ramp(times, FALLS[3] + gate, 0.1e-9)
         waves[f"v({positive})"] = DVDD * (1 - on)
         waves[f"v({negative})"] = DVDD * on
-        length = edges[element] / 0.8
-        output = (np.clip((times - on_at) / length + 0.5, 0, 1) - np.clip((times - off_at) / length + 0.5, 0, 1))
-        waves[f"i(vsense_{element.lower()})"] = currents[element] * output
+        on_at, off_at = FALLS[2] + instant, FALLS[3] + instant
+        share = ramp(times, on_at, edge / 0.8) - ramp(times, off_at, edge / 0.8)
+        lead = edge / 0.8 / 2 + 10e-12
+        kick = pulse(times, on_at - lead, charge) - pulse(times, off_at - lead, charge)
+        total = 4e-3
+        waves[f"i(vsensep_{element.lower()})"] = currents[element] * share + kick / 2
+        waves[f"i(vsensen_{element.lower()})"] = total - currents[element] * share - kick / 2
     return times, waves
 
 
-SLICE_DELAYS = {"T1": (230e-12, 234e-12), "B0": (238e-12, 240e-12), "B1": (235e-12, 235e-12),
-                "B2": (232e-12, 236e-12), "B3": (229e-12, 231e-12)}
-SLICE_EDGES = {"T1": 110e-12, "B0": 136e-12, "B1": 138e-12, "B2": 135e-12, "B3": 126e-12}
-SLICE_CURRENTS = {"T1": 16 * 15.686e-6, "B0": 15.686e-6, "B1": 2 * 15.686e-6, "B2": 4 * 15.686e-6, "B3": 8 * 15.686e-6}
+WEIGHTS = model.WEIGHTS
+SLICE_CURRENTS = {element: WEIGHTS[element] * UNIT for element in bench.ELEMENTS}
+SLICE_TIMING = {element: (240e-12 + 0.1e-12 * index, 248e-12 + 0.3e-12 * index, 80e-12 + 2e-12 * index,
+                          -6e-15 + 0.25e-15 * index)
+                for index, element in enumerate(bench.ELEMENTS)}
 
 
 def feeds():
-    return np.array([SLICE_CURRENTS["T1"]] * 15 + [SLICE_CURRENTS[f"B{bit}"] for bit in range(4)])
+    return np.array([SLICE_CURRENTS[element] for element in bench.ELEMENTS])
 
 
 def test_slice_timing_of_known_ramps():
-    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS)
-    delays, edges = bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
-    for element in bench.SLICE_ELEMENTS:
-        assert delays[element] == pytest.approx(np.mean(SLICE_DELAYS[element]), abs=0.01e-12), element
-        assert edges[element] == pytest.approx(SLICE_EDGES[element], abs=0.05e-12), element
+    times, waves = slice_waves(SLICE_TIMING, SLICE_CURRENTS)
+    timing = bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+    for element in bench.ELEMENTS:
+        gate, instant, edge, charge = SLICE_TIMING[element]
+        assert timing[element]["gate_delay"] == pytest.approx(gate, abs=0.01e-12), element
+        assert timing[element]["delay"] == pytest.approx(instant, abs=0.01e-12), element
+        assert timing[element]["edge"] == pytest.approx(edge, abs=0.05e-12), element
+        assert timing[element]["charge"] == pytest.approx(charge, abs=1e-3 * abs(charge)), element
+
+
+def test_late_element_moves_its_instant_and_not_its_charge():
+    late = dict(SLICE_TIMING, T8=(SLICE_TIMING["T8"][0], SLICE_TIMING["T8"][1] + 20e-12, *SLICE_TIMING["T8"][2:]))
+    times, waves = slice_waves(late, SLICE_CURRENTS)
+    timing = bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
+    assert timing["T8"]["delay"] == pytest.approx(SLICE_TIMING["T8"][1] + 20e-12, abs=0.01e-12)
+    assert timing["T8"]["charge"] == pytest.approx(SLICE_TIMING["T8"][3], rel=1e-3)
+    assert timing["T7"]["delay"] == pytest.approx(SLICE_TIMING["T7"][1], abs=0.01e-12)
 
 
 def test_element_that_steers_nothing_takes_the_mean_edge():
     currents = dict(SLICE_CURRENTS, B3=0.0)
-    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, currents)
+    times, waves = slice_waves(SLICE_TIMING, currents)
     steering = np.ones(19, dtype=bool)
     steering[18] = False
-    delays, edges = bench.slice_timing(times, waves, DVDD, feeds(), steering)
-    assert delays["B3"] == pytest.approx(230e-12, abs=0.01e-12)
-    assert edges["B3"] == pytest.approx(np.mean([SLICE_EDGES[e] for e in ["T1", "B0", "B1", "B2"]]), abs=0.05e-12)
+    timing = bench.slice_timing(times, waves, DVDD, feeds(), steering)
+    assert timing["B3"]["delay"] == pytest.approx(SLICE_TIMING["B3"][0], abs=0.01e-12)
+    others = [SLICE_TIMING[element][2] for element in bench.ELEMENTS[:18]]
+    assert timing["B3"]["edge"] == pytest.approx(np.mean(others), abs=0.05e-12)
+    assert timing["B3"]["charge"] == pytest.approx(SLICE_TIMING["B3"][3], rel=1e-3)
     with pytest.raises(bench.BenchError, match="B3 moved its output by 0 uA"):
         bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
 
 
 def test_gate_pair_off_its_rails_is_refused():
-    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS)
+    times, waves = slice_waves(SLICE_TIMING, SLICE_CURRENTS)
     waves["v(gnb1)"] = np.minimum(waves["v(gnb1)"], 0.85 * DVDD)
     with pytest.raises(bench.BenchError, match="gate pair of B1 is not within 10 % of its rails"):
         bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
 
 
 def test_short_slice_is_refused():
-    times, waves = slice_waves(SLICE_DELAYS, SLICE_EDGES, SLICE_CURRENTS, times=np.arange(0, 16.5e-9, 5e-12))
+    times, waves = slice_waves(SLICE_TIMING, SLICE_CURRENTS, times=np.arange(0, 16.5e-9, 5e-12))
     with pytest.raises(bench.BenchError, match="leaves too little of the transient"):
         bench.slice_timing(times, waves, DVDD, feeds(), np.ones(19, dtype=bool))
 
 
+def capacitances():
+    return {element: (80 + index) * 1e-15 for index, element in enumerate(bench.ELEMENTS)}
+
+
 def test_slice_deck_carries_this_draw():
-    deck = bench.slice_deck("header.spice", "cells.spice", feeds())
-    assert deck.splitlines()[1:4] == [".include header.spice", ".include cells.spice",
-                                      ".param " + " ".join(f"cur_{element.lower()}={current:.9e}"
-                                                           for element, current in zip(bench.ELEMENTS, feeds()))]
+    deck = bench.slice_deck("header.spice", "cells.spice", feeds(), capacitances())
+    lines = deck.splitlines()
+    assert lines[1:3] == [".include header.spice", ".include cells.spice"]
+    assert lines[3] == ".param " + " ".join(f"cur_{element.lower()}={current:.9e}"
+                                            for element, current in zip(bench.ELEMENTS, feeds()))
+    assert lines[4] == ".param " + " ".join(f"cap_{element.lower()}={value:.6e}" for element, value in capacitances().items())
     assert f".include {bench.SLICE}" in deck
-    assert "tran 5p 1.72e-08 0 2e-11" in deck
-    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata"))
-    assert wrdata.split()[2:] == ["v(clk)", "v(GP1)", "v(GN1)", "v(GPB0)", "v(GNB0)", "v(GPB1)", "v(GNB1)",
-                                  "v(GPB2)", "v(GNB2)", "v(GPB3)", "v(GNB3)", "i(vsense_t1)", "i(vsense_b0)",
-                                  "i(vsense_b1)", "i(vsense_b2)", "i(vsense_b3)"]
+    assert f"tran 5p 1.72e-08 0 {bench.SLICE_STEP_S:g}" in deck
+    wrdata = next(line for line in deck.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert wrdata[:5] == ["v(clk)", "v(GP1)", "v(GN1)", "v(GP2)", "v(GN2)"]
+    assert wrdata[37:39] == ["v(GPB3)", "v(GNB3)"]
+    assert wrdata[39:41] == ["i(vsensep_t1)", "i(vsensen_t1)"] and wrdata[-1] == "i(vsensen_b3)"
+    assert len(wrdata) == 1 + 38 + 38
 
 
-def test_slice_template_uses_every_current_and_one_driver():
+def test_slice_template_uses_every_current_and_line_and_one_driver():
     text = bench.SLICE.read_text()
     for element in bench.ELEMENTS:
         assert f"{{cur_{element.lower()}}}" in text
-    assert len(re.findall(r"(?m)^xdriver .*\n(\+.*\n)*.*fogs_driver$", text)) == 1
-    assert len(re.findall(r"(?m)^vsense_\w+ ", text)) == 5
+        assert f"{{cap_{element.lower()}}}" in text
+        assert re.search(rf"(?m)^xslice_{element.lower()} ", text)
+    assert len(re.findall(r"(?m)^xdriver DVDD 0 CLK 0 .*\n(\+.*\n)*.*fogs_driver$", text)) == 1
+    assert len(re.findall(r"(?m)^vsense[pn]_\w+ ", text)) == 38
+    assert len(re.findall(r"(?m)^xslice_\w+ ", text)) == 19
+
+
+def test_each_slice_switch_drives_one_element():
+    text = bench.SLICE.read_text()
+    for element in bench.ELEMENTS:
+        block = re.search(rf"(?m)^xslice_{element.lower()} (.*\n(\+.*\n)*)", text)[1]
+        nodes = block.replace("+", " ").split()
+        positive, negative = bench.gate_names(element)
+        assert [node for node in nodes if node.startswith("GP")] == [positive]
+        assert [node for node in nodes if node.startswith("GN")] == [negative]
+        assert nodes[-3:] == [f"OUTP_{element}", f"OUTN_{element}", "slice_switch"]
+
+
+# line capacitance from the extracted array
+
+def netlist_with_capacitors(extra="", skip=None):
+    lines = ["* fogs_array, extracted by Magic", ".subckt fogs_array AVDD VBP VBC " + " ".join(bench.line_nets().values())]
+    for index, (element, net) in enumerate(bench.line_nets().items()):
+        if net != skip:
+            lines.append(f"Cw{index} AVDD {net} {10 + index}f")
+    lines += ["Cw90 IU1 IU11 1.5e-14", "Cw91 VBC AVDD 2.8e-13", extra, ".ends", "Cx0 IU1 0 1p"]
+    return "\n".join(lines) + "\n"
+
+
+def test_line_capacitance_adds_every_capacitor_of_the_net():
+    found = bench.line_capacitance(netlist_with_capacitors())
+    assert found["T1"] == pytest.approx(10e-15 + 15e-15, rel=1e-12)
+    assert found["T11"] == pytest.approx(20e-15 + 15e-15, rel=1e-12)
+    assert found["B3"] == pytest.approx(28e-15, rel=1e-12)
+    assert set(found) == set(bench.ELEMENTS)
+    continued = netlist_with_capacitors("Cw92 IB0\n+ AVDD 2e-15")
+    assert bench.line_capacitance(continued)["B0"] == pytest.approx(25e-15 + 2e-15, rel=1e-12)
+
+
+def test_line_without_capacitors_is_refused():
+    with pytest.raises(bench.BenchError, match="no capacitor on IB2 in fogs_array"):
+        bench.line_capacitance(netlist_with_capacitors(skip="IB2"))
+    with pytest.raises(bench.BenchError, match="no capacitor on IU2 IU3"):
+        bench.line_capacitance((CASES / "linearity_extracted_array.spice").read_text())
+
+
+def test_unreadable_capacitor_is_refused():
+    with pytest.raises(bench.BenchError, match="unreadable capacitor"):
+        bench.line_capacitance(netlist_with_capacitors("Cw93 IU3 AVDD 1.2.3f"))
+    with pytest.raises(bench.BenchError, match="no subcircuit fogs_array"):
+        bench.line_capacitance("* fogs_bias\n.subckt fogs_bias AVDD\n.ends\n")
+
+
+@pytest.mark.parametrize("text, value", [("1.5e-14", 1.5e-14), ("15f", 15e-15), ("0.2p", 0.2e-12), ("3MEG", 3e6),
+                                         ("2", 2.0), ("10fF", 10e-15)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+# transistors against the model
+
+def test_transient_deck_drives_fogs_core_with_pd_low():
+    deck = bench.transient_deck("header.spice", "gradient.spice")
+    lines = deck.splitlines()
+    assert lines[1:4] == [".include header.spice", ".include gradient.spice", f".include {bench.SPICE / 'fogs_core.spice'}"]
+    core = next(line for line in lines if line.startswith("xdut "))
+    assert core.split() == ["xdut", "AVDD", "DVDD", "0", "IREF", "CLK", "0", *bench.ELEMENTS, "IOUTP", "IOUTN", "fogs_core"]
+    for element in bench.ELEMENTS:
+        assert f"r{element.lower()} {element.lower()}_source {element} 50" in lines
+    # T8 goes on for code 255, off for 0, on for 127 to 128 and off again
+    t8 = next(line for line in lines if line.startswith("vt8 "))
+    assert re.findall(r"(\S+)n \{dvdd\*\d\} \S+n \{dvdd\*(\d)\}", t8) == [("11", "1"), ("16", "0"), ("26", "1"), ("31", "0")]
+    assert "rloadp loadp 0 75" in lines and "cloadn loadn 0 2p" in lines
+    assert "tran 10p 3.76e-08 0 2e-11" in deck
+
+
+def exponential_transient(step=1e-12, tau=160e-12, delay=200e-12, glitch=(0.0, 0.0), swing=0.6):
+    """Differential load voltage of the transient codes with first-order steps and a glitch
+    triangle of known area at the midscale transitions."""
+    falls = [2.5e-9 + 5e-9 * period for period in range(len(bench.TRANSIENT_CODES))]
+    times = np.arange(0, falls[-1] + 5.1e-9, step)
+    lsb = swing / 255
+    values = np.full(times.size, -swing / 2)
+    codes = bench.TRANSIENT_CODES
+    for period in range(1, len(codes)):
+        change = (codes[period] - codes[period - 1]) * lsb
+        later = np.clip(times - falls[period] - delay, 0, None)
+        values += change * np.where(times > falls[period] + delay, 1 - np.exp(-later / tau), 0)
+    for direction, area in zip(("up", "down"), glitch):
+        at = falls[bench.GLITCH_PERIODS[direction]] + delay / 2
+        values += area / 40e-12 * np.clip(1 - np.abs(times - at) / 40e-12, 0, None)
+    return times, values, falls + [falls[-1] + 5e-9]
+
+
+def ideal_area(tau, lsb):
+    # first-order step against a step at its 50 % crossing: tau (ln 2 - 1/2) - tau / 2
+    return lsb * tau * (math.log(2) - 1)
+
+
+def test_transitions_of_known_first_order_steps():
+    times, values, falls = exponential_transient(glitch=(0.1e-12, -0.05e-12))
+    settling, glitch = bench.measure_transitions(times, values, falls)
+    lsb = 0.6 / 255
+    expected = 200e-12 + 160e-12 * math.log(255 / 0.5)
+    assert settling["up"] == pytest.approx(expected, abs=1.5e-12)
+    assert settling["down"] == pytest.approx(expected, abs=1.5e-12)
+    assert glitch["up"] == pytest.approx(ideal_area(160e-12, lsb) + 0.1e-12, abs=2e-16)
+    assert glitch["down"] == pytest.approx(-ideal_area(160e-12, lsb) - 0.05e-12, abs=2e-16)
+
+
+def test_full_scale_span_off_by_more_than_10_percent_is_refused():
+    times, values, falls = exponential_transient(swing=0.5)
+    with pytest.raises(bench.BenchError, match="spans 500 mV, not 600 mV"):
+        bench.measure_transitions(times, values, falls)
+
+
+def transient_waves(times, values, falls, dvdd=DVDD):
+    clock = np.full(times.size, dvdd)
+    for fall in falls[:-1]:
+        clock -= dvdd * np.clip((times - fall + 0.05e-9) / 0.1e-9, 0, 1)
+        clock += dvdd * np.clip((times - fall - 2.45e-9) / 0.1e-9, 0, 1)
+    waves = {"v(clk)": clock, "v(loadp)": values / 2, "v(loadn)": -values / 2}
+    states = linearity.element_states(np.array(bench.TRANSIENT_CODES))
+    for index, element in enumerate(bench.ELEMENTS):
+        on = np.zeros(times.size)
+        for period, fall in enumerate(falls[:-1]):
+            on[times > fall + 0.25e-9] = states[period, index]
+        positive, negative = (f"v(xdut.{name.lower()})" for name in bench.gate_names(element))
+        waves[positive], waves[negative] = dvdd * (1 - on), dvdd * on
+    return waves
+
+
+def test_transient_checks_the_gate_pairs_before_every_measured_fall():
+    times, values, falls = exponential_transient()
+    waves = transient_waves(times, values, falls)
+    settling, glitch = bench.transient_figures(times, waves, DVDD)
+    assert settling["up"] == pytest.approx(200e-12 + 160e-12 * math.log(510), abs=2e-12)
+    waves["v(xdut.gn8)"] = np.minimum(waves["v(xdut.gn8)"], 0.85 * DVDD)
+    with pytest.raises(bench.BenchError, match="gate pair of T8 is not within 10 % of its rails at 17.000 ns"):
+        bench.transient_figures(times, waves, DVDD)
+
+
+def test_short_transient_is_refused():
+    times, values, falls = exponential_transient()
+    keep = times < falls[-1] - 1e-9
+    with pytest.raises(bench.BenchError, match="the transient ends at"):
+        bench.transient_figures(times[keep], {name: wave[keep] for name, wave in transient_waves(times, values, falls).items()},
+                                DVDD)
 
 
 def test_garbled_slice_output_is_refused(tmp_path):
@@ -364,22 +548,30 @@ def test_garbled_slice_output_is_refused(tmp_path):
         bench.read_slice(tmp_path / "none.txt")
 
 
-def test_probe_baseline_is_taken_in_the_full_deck_only():
+def test_every_analysis_starts_with_every_element_off():
     probe = [("X4", "vdvt_X4", 0.001)]
+    count = len(bench.ELEMENTS) + 1
+    for deck in (bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3")),
+                 bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)):
+        analyses = [line for line in deck.splitlines() if line.split()[:1] in (["op"], ["dc"])]
+        assert analyses[0] == "op"
+        for line in analyses[1:]:
+            assert line in (f"dc vsolo {count} 1 -1", "dc vcode 0 255 1", f"dc vsolo {count} 1 {1 - count}")
+        assert deck.index("print probe_expected") < deck.index("print probe_before") < deck.index("print probe_after")
     full = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"))
-    assert f"dc vsolo 1 {len(bench.ELEMENTS) + 1} 1" in full
-    assert full.index(f"dc vsolo 1 {len(bench.ELEMENTS) + 1} 1") < full.index("echo probe before")
     array = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)
-    assert "dc vsolo" not in array
+    assert full.splitlines().count(f"dc vsolo {count} 1 -1") == 2
+    assert f"dc vsolo {count} 1 -1" not in array.splitlines()
 
 
 def test_probe_baseline_is_taken_off_the_probed_current(tmp_path):
     folder = copy_case("nominal", tmp_path)
-    last = (folder / bench.ELEMENTS_FIRST).read_text().splitlines()[-1].split()
+    first = (folder / bench.ELEMENTS_FIRST).read_text().splitlines()[1].split()
     elements, baseline = bench.read_elements(folder)
-    assert baseline == float(last[2])
+    assert float(first[0]) == len(bench.ELEMENTS) + 1
+    assert baseline == float(first[2])
     assert baseline < 1e-3 * elements[("T1", 0.0)][1]
-    log = "probe before\npositive = 3.5e-4\nprobe expected\nexpected = 0.02\nprobe after\npositive = 3.45e-4\n"
+    log = "probe_expected = 0.02\nprobe_before = 3.5e-4\nprobe_after = 3.45e-4\n"
     assert bench.parse_probe(log) == (3.5e-4, 3.45e-4, 0.02)
     with pytest.raises(bench.BenchError, match="both currents"):
-        bench.parse_probe(log.replace("probe after", "probe nothing"))
+        bench.parse_probe(log.replace("probe_after", "probe_nothing"))

@@ -152,13 +152,13 @@ def test_ramp_is_averaged_exactly(tmp_path):
 
 def test_step_into_the_load_conductance_is_averaged_exactly(tmp_path):
     # T1 steps onto IOUTP 300 ps after the fall with G = 2 mS, so IOUTP = I - G V with
-    # V = I/g (1 - exp(-t/tau)), g = 1/75 + G and tau = 2 pF / g, and IOUTN = 4 mA - I
+    # V = I/g (1 - exp(-t/tau)), g = 1/75 + G and tau = 2.15 pF / g, and IOUTN = 4 mA - I
     conductance = 2e-3
     elements = elements_with(T1={"delay": 3e-10, "edge": 0.0, "conductance": conductance})
     result = simulate(elements, [0, 16, 16], tmp_path)
     current = 16 * UNIT
     total = 1 / 75 + conductance
-    tau = 2e-12 / total
+    tau = 2.15e-12 / total
     for b in range(1, 6):
         start, stop = (b * BIN_PS - 300) * 1e-12, ((b + 1) * BIN_PS - 300) * 1e-12
         voltage = current / total * (1 - tau / (stop - start) * (math.exp(-start / tau) - math.exp(-stop / tau)))
@@ -296,3 +296,232 @@ def test_model_log_is_read():
 def test_garbled_model_log_is_refused(damage, message):
     with pytest.raises(model.ModelError, match=message):
         model.parse_log(damage(model_log(3)), 3)
+
+
+# glitch charge
+
+def test_glitch_charge_moves_only_its_own_bins(tmp_path):
+    # B3 throws 2 fC into the side it switches to at its instant, 200 ps after the fall, so the
+    # first bin of each of its changes moves by 2 fC over the bin width and nothing else moves
+    charge = 2e-15
+    codes = linearity.sine_codes(cycles=41, samples=512)
+    clean = model.run(CASES / "model_ideal.txt", codes, tmp_path / "clean")
+    kicked = simulate(elements_with(B3={"glitch": charge}), codes, tmp_path)
+    b3 = linearity.element_states(codes)[:, 18].astype(float)
+    expected = np.zeros_like(kicked.bins)
+    expected[:, 0] = (b3 - np.roll(b3, 1)) * charge / (BIN_PS * 1e-12)
+    assert np.count_nonzero(expected) > 100
+    assert kicked.bins - clean.bins == pytest.approx(expected, abs=1e-13)
+    assert kicked.settled == pytest.approx(clean.settled, abs=1e-18)
+
+
+def test_glitch_charge_steps_the_load_voltage(tmp_path):
+    # with no edge, T1 on at 300 ps: the differential voltage jumps by its step's share plus q / C
+    charge = -6e-15
+    elements = elements_with(T1={"glitch": charge, "edge": 0.0, "delay": 3e-10})
+    path = tmp_path / "p.txt"
+    model.write_parameters(path, elements)
+    times, values, falls = model.waveform(path, np.array([0, 16]), tmp_path / "wave")
+    at = falls[1] + 300e-12
+    before, after = np.interp(at - 1e-12, times, values), np.interp(at, times, values)
+    assert after - before == pytest.approx(charge / 2.15e-12, rel=1e-6)
+
+
+def test_old_parameter_file_without_glitch_charge_is_refused(tmp_path):
+    lines = [" ".join(line.split()[:5]) if not line.startswith("#") else line
+             for line in (CASES / "model_ideal.txt").read_text().splitlines()]
+    (tmp_path / "old.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="glitch_c"):
+        model.read_parameters(tmp_path / "old.txt")
+    with pytest.raises(model.ModelError, match="expected NAME current_a conductance_s delay_s edge_s glitch_c"):
+        model.run(tmp_path / "old.txt", CODES, tmp_path / "run")
+
+
+def test_glitch_charge_must_be_finite(tmp_path):
+    with pytest.raises(model.ModelError, match="T4: a value is not finite"):
+        model.write_parameters(tmp_path / "p.txt", elements_with(T4={"glitch": math.inf}))
+
+
+# power-down
+
+POWER_BENCH = """`timescale 1ps/1fs
+module power_bench;
+    logic clk = 1'b0, reset_n = 1'b0, pd = 1'b0;
+    logic [7:0] code = 8'd255;
+    wire real ioutp, ioutn, voutp, voutn;
+    fogs_dac #(.REFRESH_PS(10.0)) dut (
+        .CLK(clk), .RST_N(reset_n), .PD(pd), .FORMAT(1'b0), .D(code),
+        .IOUTP(ioutp), .IOUTN(ioutn), .VOUTP(voutp), .VOUTN(voutn)
+    );
+    always #2500 clk = ~clk;
+    initial begin
+        #1000 reset_n = 1'b1;
+        #39000 $display("before %.9e %.9e", ioutp, ioutn);
+        #1000 pd = 1'b1;
+        #1 $display("entry %.9e %.9e", ioutp, ioutn);
+        #19999 $display("asleep %.9e %.9e %.9e", ioutp, ioutn, voutp);
+        #1000 pd = 1'b0;
+        #1 $display("exit %.9e %.9e", ioutp, ioutn);
+        #4999 $display("first %.9e %.9e", ioutp, ioutn);
+        #10000 $display("awake %.9e %.9e", ioutp, ioutn);
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_power_down_stops_the_output_at_once(tmp_path):
+    # code 255 held, CLK falls every 5 ns from 5 ns; PD at 41 ns and released at 62 ns, while CLK
+    # is low. No fall latches in power-down, the encoder is cleared there, so the fall at 65 ns
+    # latches code 0 and the one at 70 ns code 255 again.
+    (tmp_path / "power_bench.sv").write_text(POWER_BENCH)
+    model.run(CASES / "model_ideal.txt", [0, 1], tmp_path / "compile")
+    libraries = [option for path in model.cell_models() for option in ("-l", str(path))]
+    subprocess.run(["iverilog", "-g2012", "-o", "power.vvp", str(model.ENCODER), str(model.MODEL), "power_bench.sv",
+                    *libraries], cwd=tmp_path, check=True, capture_output=True)
+    done = subprocess.run(["vvp", "-n", "power.vvp", f"+parameters={CASES / 'model_ideal.txt'}"], cwd=tmp_path,
+                          capture_output=True, text=True, check=True)
+    found = {fields[0]: [float(value) for value in fields[1:]] for fields in map(str.split, done.stdout.splitlines())
+             if fields and fields[0] in ("before", "entry", "asleep", "exit", "first", "awake")}
+    assert found["before"] == pytest.approx([4e-3, 0.0], abs=1e-12)
+    assert found["entry"] == [0.0, 0.0]
+    assert found["asleep"][:2] == [0.0, 0.0] and abs(found["asleep"][2]) < 1e-9
+    assert found["exit"] == pytest.approx([4e-3, 0.0], abs=1e-12)
+    assert found["first"] == pytest.approx([0.0, 4e-3], abs=1e-12)
+    assert found["awake"] == pytest.approx([4e-3, 0.0], abs=1e-12)
+
+
+# transient figures
+
+def first_order(tau=160e-12, delay=200e-12, step=1e-12, swing=0.6, area=0.0):
+    times = np.arange(0, 6e-9, step)
+    fall, end = 0.5e-9, 5.5e-9
+    later = np.clip(times - fall - delay, 0, None)
+    values = -swing / 2 + swing * np.where(later > 0, 1 - np.exp(-later / tau), 0)
+    values += area / 40e-12 * np.clip(1 - np.abs(times - fall - delay / 2) / 40e-12, 0, None)
+    return times, values, fall, end
+
+
+def test_settling_of_a_first_order_step():
+    times, values, fall, end = first_order()
+    lsb = 0.6 / 255
+    assert model.settling_time(times, values, fall, end, lsb) == pytest.approx(200e-12 + 160e-12 * math.log(510),
+                                                                               abs=0.5e-12)
+    assert model.settling_time(times, -values, fall, end, lsb) == pytest.approx(200e-12 + 160e-12 * math.log(510),
+                                                                                abs=0.5e-12)
+    assert model.settling_time(times, np.full(times.size, 0.1), fall, end, lsb) == 0.0
+    with pytest.raises(model.ModelError, match="LSB is 0"):
+        model.settling_time(times, values, fall, end, 0.0)
+
+
+def test_glitch_area_of_a_first_order_step_and_a_known_triangle():
+    times, values, fall, end = first_order(swing=0.6 / 255)
+    clean = model.glitch_area(times, values, fall, end)
+    assert clean == pytest.approx(0.6 / 255 * 160e-12 * (math.log(2) - 1), rel=1e-3)
+    times, values, fall, end = first_order(swing=0.6 / 255, area=0.2e-12)
+    assert model.glitch_area(times, values, fall, end) - clean == pytest.approx(0.2e-12, rel=1e-6)
+    with pytest.raises(model.ModelError, match="no crossing"):
+        model.glitch_area(times, np.zeros(times.size), fall, end)
+
+
+@pytest.mark.parametrize("ours, theirs, expected", [
+    ({"up": 1.30e-9, "down": 1.25e-9}, {"up": 1.25e-9, "down": 1.25e-9}, 4.0),
+    ({"up": 1.25e-9, "down": 1.30e-9}, {"up": 1.25e-9, "down": 1.25e-9}, 4.0),
+    ({"up": 1.25e-9, "down": 1.25e-9}, {"up": 1.0e-9, "down": 1.25e-9}, 25.0),
+    ({"up": 1.25e-9, "down": 1.25e-9}, {"up": 1.25e-9, "down": 1.0e-9}, 25.0),
+])
+def test_settling_error_takes_the_worst_direction(ours, theirs, expected):
+    assert model.settling_error_pct(ours, theirs) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("ours, theirs, expected", [
+    ({"up": -0.19e-12, "down": 0.19e-12}, {"up": -0.13e-12, "down": 0.25e-12}, 0.06e-12),
+    ({"up": 0.19e-12, "down": -0.19e-12}, {"up": 0.25e-12, "down": -0.10e-12}, 0.09e-12),
+])
+def test_glitch_error_takes_the_worst_direction(ours, theirs, expected):
+    assert model.glitch_error(ours, theirs) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("ours, theirs, message", [
+    ({"up": 1e-9}, {"up": 1e-9, "down": 1e-9}, "exactly the directions up and down"),
+    ({"up": 1e-9, "down": 1e-9, "side": 1e-9}, {"up": 1e-9, "down": 1e-9}, "exactly the directions"),
+    ({"up": "1e-9x", "down": 1e-9}, {"up": 1e-9, "down": 1e-9}, "model settling up is not a number"),
+    ({"up": 1e-9, "down": 1e-9}, {"up": math.nan, "down": 1e-9}, "transistor settling up is nan"),
+    ({"up": 1e-9, "down": 1e-9}, {"up": 0.0, "down": 1e-9}, "must be positive"),
+    ({"up": 1e-9, "down": None}, {"up": 1e-9, "down": 1e-9}, "model settling down is not a number"),
+])
+def test_garbled_or_missing_settling_is_refused(ours, theirs, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.settling_error_pct(ours, theirs)
+
+
+def test_garbled_or_missing_glitch_is_refused():
+    with pytest.raises(model.ModelError, match="exactly the directions"):
+        model.glitch_error({"up": 1e-13}, {"up": 1e-13, "down": 1e-13})
+    with pytest.raises(model.ModelError, match="transistor glitch down is inf"):
+        model.glitch_error({"up": 1e-13, "down": 1e-13}, {"up": 1e-13, "down": math.inf})
+
+
+def test_model_waveform_is_read_and_checked():
+    log = "wave 1000.000000 1e-3\nwave 1001.000000 2e-3\n"
+    times, values = model.parse_wave(log, 2)
+    assert times == pytest.approx([1e-9, 1.001e-9]) and values == pytest.approx([1e-3, 2e-3])
+    with pytest.raises(model.ModelError, match="printed 1 samples of 2"):
+        model.parse_wave(log.splitlines()[0], 2)
+    with pytest.raises(model.ModelError, match="unreadable line"):
+        model.parse_wave(log.replace("2e-3", "2e-3x"), 2)
+    with pytest.raises(model.ModelError, match="not in time order"):
+        model.parse_wave(log.replace("1001.000000", "999.000000"), 2)
+
+
+def test_model_step_into_the_load_follows_its_time_constant(tmp_path):
+    elements = elements_with(**{name: {"edge": 0.0, "delay": 3e-10} for name in model.ELEMENTS})
+    path = tmp_path / "p.txt"
+    model.write_parameters(path, elements)
+    times, values, falls = model.waveform(path, np.array([0, 255, 255]), tmp_path / "wave")
+    tau = 75 * 2.15e-12
+    later = times - falls[1] - 3e-10
+    expected = np.where(later >= 0, -0.3 + 0.6 * (1 - np.exp(-np.clip(later, 0, None) / tau)), -0.3)
+    window = (times > falls[1]) & (times < falls[2])
+    assert values[window] == pytest.approx(expected[window], abs=1e-12)
+
+
+# excess spur
+
+def held(codes, gain=2 * UNIT, offset=-4e-3):
+    return np.repeat((offset + gain * np.asarray(codes, dtype=float))[:, None], model.BINS, axis=1)
+
+
+def test_ideal_held_record_has_no_excess():
+    codes = linearity.sine_codes()
+    settled = -4e-3 + 2 * UNIT * codes
+    assert model.excess_dbc(held(codes), codes, settled) < -250
+
+
+def test_ideal_model_without_delay_has_no_excess(tmp_path):
+    codes = linearity.sine_codes(cycles=41, samples=512)
+    elements = elements_with(**{name: {"edge": 0.0, "delay": 0.0} for name in model.ELEMENTS})
+    result = simulate(elements, codes, tmp_path)
+    assert model.excess_dbc(result.bins, codes, result.settled, cycles=41) < -200
+
+
+def test_added_tone_is_found_at_its_level():
+    codes = linearity.sine_codes()
+    settled = -4e-3 + 2 * UNIT * codes
+    carrier = np.abs(np.fft.rfft(held(codes).ravel()))[model.SINE_CYCLES]
+    tone = 1e-6 * np.cos(2 * np.pi * 615 * np.arange(codes.size * model.BINS) / (codes.size * model.BINS))
+    bins = held(codes) + tone.reshape(-1, model.BINS)
+    expected = 20 * math.log10(1e-6 * codes.size * model.BINS / 2 / carrier)
+    assert model.excess_dbc(bins, codes, settled) == pytest.approx(expected, abs=1e-6)
+    # a gain error of the model stays in the carrier's bin
+    assert model.excess_dbc(bins * 1.01, codes, settled * 1.01) == pytest.approx(expected, abs=1e-6)
+
+
+def test_excess_needs_a_matching_record():
+    codes = linearity.sine_codes()
+    with pytest.raises(model.ModelError, match="one row"):
+        model.excess_dbc(held(codes)[:-1], codes, codes * 1.0)
+    bins = held(codes)
+    bins[3, 4] = math.nan
+    with pytest.raises(model.ModelError, match="not finite"):
+        model.excess_dbc(bins, codes, codes * 1.0)

@@ -13,11 +13,11 @@ PERIOD = stimulus.PERIOD_NS
 
 
 def sources(name):
-    """PWL points of every pin source as {pin: [(time_ns, level)]}, level 0 or 1 of DVDD."""
+    """PWL points of every pin source but the clock as {pin: [(time_ns, level)]}, level 0 or 1 of DVDD."""
     found = {}
     for line in stimulus.deck_text(name).splitlines():
         match = re.match(r"v(\w+) \w+_source 0 pwl\((.*)\)$", line)
-        if match:
+        if match and match.group(1) != "clk":
             fields = match.group(2).split()
             points = []
             for time, level in zip(fields[::2], fields[1::2]):
@@ -41,13 +41,23 @@ def code_at(points_by_pin, time):
 @pytest.mark.parametrize("name", sorted(stimulus.ENCODER_BENCHES))
 def test_encoder_benches_drive_code_pins_only(name):
     pins = set(sources(name))
-    assert pins == {f"D{bit}" for bit in range(8)} | {"RST_N"}
+    assert pins == {f"D{bit}" for bit in range(8)} | {"RST_N", "PD", "FORMAT"}
 
 
 @pytest.mark.parametrize("name", ["fullscale", "glitch", "power"])
 def test_other_benches_drive_flip_flops(name):
     pins = set(sources(name))
-    assert pins == {f"T{k}" for k in range(1, 16)} | {f"B{bit}" for bit in range(4)}
+    assert pins == {f"T{k}" for k in range(1, 16)} | {f"B{bit}" for bit in range(4)} | {"PD"}
+
+
+@pytest.mark.parametrize("name", sorted(set(stimulus.SEQUENCES) - set(stimulus.POWERDOWN_PERIODS)))
+def test_power_down_held_low(name):
+    assert sources(name)["PD"] == [(0.0, 0.0)]
+
+
+@pytest.mark.parametrize("name", sorted(stimulus.ENCODER_BENCHES))
+def test_format_held_low(name):
+    assert sources(name)["FORMAT"] == [(0.0, 0.0)]
 
 
 @pytest.mark.parametrize("name", sorted(stimulus.ENCODER_BENCHES))
@@ -88,3 +98,49 @@ def test_flip_flop_levels_at_each_fall(name):
         expected = stimulus.pin_levels(code)
         fall = period * PERIOD + PERIOD / 2
         assert {pin: int(level_at(points[pin], fall)) for pin in expected} == expected
+
+
+def clock(name):
+    """PWL points of a stopping clock as [(time_ns, level)]."""
+    for line in stimulus.deck_text(name).splitlines():
+        match = re.match(r"vclk clk_source 0 pwl\((.*)\)$", line)
+        if match:
+            fields = match.group(1).split()
+            return [(float(time.rstrip("n")), float(re.fullmatch(r"\{dvdd\*(\S+)\}", level).group(1)))
+                    for time, level in zip(fields[::2], fields[1::2])]
+    raise AssertionError("no stopping clock")
+
+
+def test_power_down_clock_runs_every_period_then_stops_low():
+    points = clock("powerdown")
+    count = len(stimulus.periods("powerdown"))
+    for period in range(count):
+        assert level_at(points, period * PERIOD + 1.0) == 1
+        assert level_at(points, period * PERIOD + PERIOD / 2 + 1.0) == 0
+    assert points[-1] == (count * PERIOD - PERIOD / 2 + stimulus.EDGE_NS, 0.0)
+
+
+def test_power_down_spans_ten_periods_after_code_zero_is_latched():
+    pd = sources("powerdown")["PD"]
+    warmup = stimulus.WARMUP
+    assert [level for _, level in pd] == [0, 0, 1, 1, 0]
+    rise, fall = pd[2][0], pd[4][0]
+    assert warmup * PERIOD - PERIOD / 2 < rise < warmup * PERIOD
+    assert fall - rise == pytest.approx(10 * PERIOD)
+
+
+def test_power_down_edges_fall_while_clock_is_low():
+    for time, _ in sources("powerdown")["PD"][1:]:
+        from_fall = (time - PERIOD / 2) % PERIOD
+        assert stimulus.EDGE_NS + 0.5 <= from_fall <= PERIOD / 2 - stimulus.EDGE_NS - 0.5
+
+
+def test_power_down_data_toggle_and_full_scale_at_exit():
+    points = sources("powerdown")
+    pd = points["PD"]
+    rise, fall = pd[2][0], pd[4][0]
+    codes = {code_at(points, time) for time in range(int(rise) + 1, int(fall))}
+    assert codes == {0, 255}
+    assert code_at(points, fall) == 255
+    count = len(stimulus.periods("powerdown"))
+    assert all(code_at(points, fall + step * PERIOD / 2) == 255 for step in range(int(2 * (count * PERIOD - fall) / PERIOD)))

@@ -27,48 +27,6 @@ FOGS is the transmit DAC macrocell of a broadband-modem SoC on IHP SG13G2. It is
 
 The encoder registers the code on the rising edge of CLK and decodes the upper nibble into the thermometer bits, and the driver's flip-flops take them on the following falling edge, so the output changes once a period after the falling edge. The array's placement carries the switching sequence, so unary source k is simply the one switched on at level k.
 
-## Blocks
-
-Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array is also drawn, by the klayout.db script layout/fogs_array.py, and every testbench simulates its extraction (capacitance only) with the schematics of the other blocks. The encoder is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
-
-| Block | Topology | Devices |
-|---|---|---|
-| fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
-| fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
-| fogs_switch | differential PMOS current switches in saturation, minimum length, n-wells on DVDD so that body effect keeps the on switch saturated at ff and 125 C | sg13_lv_pmos |
-| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
-| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
-| fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
-| fogs_dac (spice/fogs_dac.spice) | fogs_core with the encoder acting through d_cosim and kit output buffers, for the clocked testbenches | |
-
-The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The layout places its quarter-cells from that table, and the testbenches read each source's position back from the GDS (fogs/positions.py).
-
-The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in front of 19 element currents, their output conductances and switching instants, all measured by the linearity testbench on the same mismatch draw as its transistor sweep. The model gives the SFDR, which the specification asks of the model, and its INL is held against the transistors'.
-
-| Document | Contents |
-|---|---|
-| doc/datasheet.rst | the reference manual: pins, operating conditions, timing, every row at every corner, noise, main curves and the area against INL yield |
-| doc/sequence.rst | the switching sequence |
-| doc/bias.rst, doc/driver.rst | the bias and the drivers |
-| doc/array.rst | the drawn array |
-| doc/encoder.rst, doc/cosimulation.rst | the encoder, its flow, and its co-simulation with the transistors |
-| doc/model.rst | the model and its parameters |
-| doc/corners.rst | the corner crossings and the long mismatch run |
-| doc/design_review.rst, doc/failures.rst | the review table and the design failures met on the way |
-
-## Pins
-
-| Pin | Direction | Range | Function |
-|---|---|---|---|
-| AVDD | supply | 3.0 to 3.6 V | sources, bias |
-| DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
-| VSS | ground | 0 V | one ground for both supplies |
-| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS |
-| D[7:0] | input | DVDD levels | straight binary code, registered on the CLK rise |
-| CLK | input | DVDD levels, 200 MHz | sample clock |
-| RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
-| IOUTP, IOUTN | output | 0 to 0.31 V | current outputs, IOUTP carries the code |
-
 ## Results
 
 Every figure below comes from one run of `.ci/run` in a fresh clone of commit 9c0f4a2 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function and step the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
@@ -116,6 +74,48 @@ Every testbench that holds flip-flops starts from a converged operating point, c
 The configurations carry five planted faults, and every one is caught in that run: a reference branch drawn at 3 unit widths (full_scale, 4.25 mA), a driver output wired to the wrong gate line (fullscale_gates, 2), R[-1] of the encoder tied to 0 (encoder_bench, 286 failures), both switches of the 8 LSB pair drained onto IOUTP (sfdr, 37.89 dBc), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (array_inl_gradient, and LVS).
 
 The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
+
+## Blocks
+
+Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array is also drawn, by the klayout.db script layout/fogs_array.py, and every testbench simulates its extraction (capacitance only) with the schematics of the other blocks. The encoder is synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow.
+
+| Block | Topology | Devices |
+|---|---|---|
+| fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
+| fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
+| fogs_switch | differential PMOS current switches in saturation, minimum length, n-wells on DVDD so that body effect keeps the on switch saturated at ff and 125 C | sg13_lv_pmos |
+| fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
+| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
+| fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
+| fogs_dac (spice/fogs_dac.spice) | fogs_core with the encoder acting through d_cosim and kit output buffers, for the clocked testbenches | |
+
+The unit source is sized by fogs/sizing.py from the current-source area equation of Starzyk and Mohn, Cost-Oriented Design of a 14-bit Current Steering DAC Macrocell, section 2, with the single-device mismatch coefficients that it reads from the kit's model files. Its printed result, 3.88 um by 1.27 um (4.9 um2 for 0.7 % current deviation at 0.6 V overdrive), is what fogs_array uses. The quarter-cell positions of each unary source are in fogs/sequence_table.csv, which fogs/sequence.py generates. The layout places its quarter-cells from that table, and the testbenches read each source's position back from the GDS (fogs/positions.py).
+
+The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in front of 19 element currents, their output conductances and switching instants, all measured by the linearity testbench on the same mismatch draw as its transistor sweep. The model gives the SFDR, which the specification asks of the model, and its INL is held against the transistors'.
+
+| Document | Contents |
+|---|---|
+| doc/datasheet.rst | the reference manual: pins, operating conditions, timing, every row at every corner, noise, main curves and the area against INL yield |
+| doc/sequence.rst | the switching sequence |
+| doc/bias.rst, doc/driver.rst | the bias and the drivers |
+| doc/array.rst | the drawn array |
+| doc/encoder.rst, doc/cosimulation.rst | the encoder, its flow, and its co-simulation with the transistors |
+| doc/model.rst | the model and its parameters |
+| doc/corners.rst | the corner crossings and the long mismatch run |
+| doc/design_review.rst, doc/failures.rst | the review table and the design failures met on the way |
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| AVDD | supply | 3.0 to 3.6 V | sources, bias |
+| DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
+| VSS | ground | 0 V | one ground for both supplies |
+| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS |
+| D[7:0] | input | DVDD levels | straight binary code, registered on the CLK rise |
+| CLK | input | DVDD levels, 200 MHz | sample clock |
+| RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
+| IOUTP, IOUTN | output | 0 to 0.31 V | current outputs, IOUTP carries the code |
 
 ## Use
 
