@@ -52,12 +52,6 @@ CHECK_BEFORE_S = 0.5e-9
 SPAN_TOLERANCE = 0.1
 
 
-# rough levels of the running bias's power-down logic, released after the first iterations.
-# Without them each operating point of the sessions at typical and fast took thousands of
-# iterations through gmin stepping.
-BIAS_NODESET = (".nodeset v(xbias.wake)={vdd} v(xbias.sleep)=1.5 v(xbias.release)={vdd} v(xbias.lowa)={vdd} "
-                "v(xbias.lowr)={vdd} v(xbias.lowb)=0 v(xbias.pass)={vdd-0.6} v(xbias.npass)={vdd} "
-                "v(xbias.dead)=0 v(xbias.kick)=0")
 
 
 class BenchError(RuntimeError):
@@ -103,7 +97,7 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     gn = " ".join(gate_names(element)[1] for element in ELEMENTS)
     lines = ["linearity of bias, array and switches", f".include {header}"]
     lines += [f".include {path}" for path in includes]
-    lines += [".option reltol=1e-6", BIAS_NODESET,
+    lines += [".option reltol=1e-6",
               "", "xbias AVDD DVDD 0 IREF 0 VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
               f"xswitch DVDD {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
               "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u",

@@ -11,6 +11,9 @@ vground ground 0 0
 ii 0 nsink dc 50u pwl(0 0 {ti} 0 {ti+ramp} 50u)
 xsinkd nsink nsink 0 0 sg13_hv_nmos w=10u l=4u
 xsink sinkd nsink 0 0 sg13_hv_nmos w=10u l=4u
+* the outside sink's mirror node, which the pin kicks through xsink when the bias ties IREF
+* to VSS; without it the fast corner stopped with a timestep too small at nsink
+xcsink nsink 0 cap_cmim w=10u l=10u
 vmeasi iref sinkd 0
 
 * device under test

@@ -160,7 +160,7 @@ S9   ``signoff sim signoff/fogs_array.toml array --corner typical -j 1``        
 Power-down
 ----------
 
-The powerdown testbench (fogs_bias, Power-down) was run by hand at the two crossings of the first table that bear most on it, and with DVDD held at 0 V while AVDD is up, where the DVDD detector alone must hold the bias in power-down. ``--at dvdd_absent=1`` holds DVDD, PD and CLK at 0 V for the whole run, and the testbench then prints the AVDD and DVDD currents over the same window (absent_avdd_ua, absent_dvdd_ua) and the largest hv gate-source voltage of the run (hv_vgs_absent_v). Nothing is clocked and nothing wakes in that case, so the rows wake_up and powerdown_current get no value from these runs, and signoff reports them as not measured. All runs simulate the extracted array (capacitance only) with the schematics of the other blocks and the encoder in Icarus.
+The powerdown testbench (fogs_bias, Power-down) was run by hand at the two crossings of the first table that bear most on it, and with DVDD held at 0 V while AVDD is up, where the DVDD detector alone must hold the bias in power-down. ``--at dvdd_absent=1`` holds DVDD, PD and CLK at 0 V for the whole run, and the testbench then prints the AVDD and DVDD currents over the same window (absent_avdd_ua, absent_dvdd_ua) and the largest hv gate-source voltage of the run (hv_vgs_absent_v). Nothing is clocked and nothing wakes in that case, so the rows wake_up and powerdown_current get no value from these runs, and signoff reports them as not measured. All runs simulate the extracted array (capacitance only) with the schematics of the other blocks and the encoder in Icarus. They were made before the diode chain on the gate of the reference cut was added to fogs_bias (Design failures), which draws a few nA while PD is low and nothing in power-down, and were not repeated after it. The three corners of CI run the testbench with the chain in every CI run.
 
 ===  ====================================================================================  =======
 Run  Command                                                                               CPU (s)

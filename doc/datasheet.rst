@@ -8,9 +8,9 @@ Block diagram
 
 ::
 
-               D[7:0]  CLK  RST_N
-                  |     |     |
-         +--------v-----v-----v-------+   DVDD 1.2 V
+       D[7:0]  CLK  RST_N  PD  FORMAT
+          |     |     |     |     |
+         +v-----v-----v-----v-----v---+   DVDD 1.2 V
          | fogs_encoder  sg13g2_stdcell|   register on the CLK rise,
          | two-level thermometer       |   T[15:1], B[3:0]
          +--------------+--------------+
@@ -49,9 +49,11 @@ AVDD          supply     3.0 to 3.6 V      sources and bias
 DVDD          supply     1.08 to 1.32 V    encoder, flip-flops and drivers
 VSS           ground     0 V               one ground for both supplies
 IREF          input      50 uA             reference current drawn out of the pin
-D[7:0]        input      DVDD levels       straight binary code, D7 the most significant bit
+D[7:0]        input      DVDD levels       code, D7 the most significant bit
 CLK           input      DVDD levels       sample clock, 200 MHz
 RST_N         input      DVDD levels       asynchronous reset of the encoder, code 0 while low
+PD            input      DVDD levels       power-down, active high, taken and released while CLK is low
+FORMAT        input      DVDD levels       low for straight binary, high for two's complement, static
 IOUTP, IOUTN  output     0 to 0.31 V       IOUTP carries the code and IOUTN its complement
 ============  =========  ================  ===================================================
 
@@ -94,6 +96,15 @@ settling to 0.5 LSB after the CLK fall      see the results table (settling)  st
 
 The encoder and the flow are described in the fogs_encoder document, the co-simulation of the encoder with the transistors in the encoder co-simulation document, and the driver's own timing in the fogs_driver document.
 
+Power-down and input format
+---------------------------
+
+With FORMAT low the code on D[7:0] is straight binary, 0 for the lowest output and 255 for full scale. With FORMAT high it is two's complement, -128 to 127, and D[7] is inverted at the encoder's register, so -128 gives the lowest output, 0 mid-scale and 127 full scale. FORMAT is meant to be tied or set once, not changed while codes are converted.
+
+PD high powers the macrocell down between bursts. It must be taken and released while CLK is low. In power-down the encoder's register clock is stopped by the kit's clock-gating cell, D is held at the register, and the register is cleared to code 0, so toggling data draws no current. fogs_driver stops its own clock buffer chain with a latch and gate that take PD while CLK is low, and its flip-flops keep code 0. fogs_bias cuts the reference branch from the IREF pin, pulls VBP and VBC to AVDD, so every source and cascode of the array is off, and opens its start-up chain. The IREF pin is then tied to VSS through an hv NMOS, so the outside 50 uA sink draws its current from VSS and the pin sits 40 to 75 mV below VSS instead of being pulled further down. While DVDD is absent a detector on AVDD holds the bias in power-down by itself, whatever the level of PD.
+
+After PD falls, the first code latched is 0 and the next one is the input's, and the output reaches full scale within 0.5 LSB within the wake-up time of the results table, which is set by the bias recharging VBP, VBC and the array's gates. The power-down current of the results table is the mean AVDD and DVDD current of the transistor-level blocks over the last 6 of 10 power-down periods, with CLK running at 200 MHz and D toggling, because the first periods carry the charge of the gate lines. The encoder is RTL in the co-simulation, so its own power-down current comes from report_power on its routed netlist (row encoder_powerdown), and the sum of both is given under the table.
+
 Results
 -------
 
@@ -123,6 +134,10 @@ Spectrum
 .. image:: plots/spectrum.png
 
 Output spectrum of the model at the slow corner for the seed with the lowest SFDR, a full-scale sine of 205 cycles in 4096 samples at 200 MS/s (10.01 MHz). The output is averaged over 16 bins a period from the model's exact event times, so a bin holds the charge that its sixteenth of the period delivered. The SFDR counts spurs up to 100 MHz. The method is described in the model document.
+
+.. image:: plots/model_spectrum.png
+
+Spectrum of the whole circuit at the typical corner with the encoder acting, a sine of 13 cycles in 256 samples (10.16 MHz), beside the model on the same record with the parameters of the same corner. Both are set by the quantisation of the short record and lie within 0.4 dB of each other. The plot is drawn by ``make spectrum``, which runs outside CI, and the run is described in the model document.
 
 Output noise
 ------------

@@ -3,9 +3,9 @@
 FOGS is the transmit DAC macrocell of a broadband-modem SoC on IHP SG13G2. It is an 8-bit, 200 MS/s segmented current-steering DAC: the four most significant bits drive 15 unary sources of 16 LSB, each split into four quarter-cells placed symmetrically about both array axes and switched in the optimized permuting sequence, and the four least significant bits drive binary sources of 8, 4, 2 and 1 LSB. PMOS sources on the 3.3 V analog supply push 4 mA full scale differentially into two 75 ohm loads. Nothing is trimmed.
 
 ```
-        D[7:0]  CLK  RST_N
-           |     |     |
- +---------v-----v-----v---+   DVDD 1.2 V
+  D[7:0]  CLK  RST_N  PD  FORMAT
+     |     |     |     |     |
+ +---v-----v-----v-----v-----v-+   DVDD 1.2 V
  | fogs_encoder            |   register on the CLK rise,
  | two-level thermometer   |   sg13g2_stdcell
  +------------+------------+
@@ -25,7 +25,7 @@ FOGS is the transmit DAC macrocell of a broadband-modem SoC on IHP SG13G2. It is
  +-------------+  +----------------+
 ```
 
-The encoder registers the code on the rising edge of CLK and decodes the upper nibble into the thermometer bits, and the driver's flip-flops take them on the following falling edge, so the output changes once a period after the falling edge. The array's placement carries the switching sequence, so unary source k is simply the one switched on at level k.
+The encoder registers the code on the rising edge of CLK and decodes the upper nibble into the thermometer bits, and the driver's flip-flops take them on the following falling edge, so the output changes once a period after the falling edge. The array's placement carries the switching sequence, so unary source k is simply the one switched on at level k. PD powers the macrocell down between bursts (the bias, the array and both clock paths stop, and the encoder holds code 0), and FORMAT selects straight binary or two's complement input.
 
 ## Results
 
@@ -81,11 +81,11 @@ Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array
 
 | Block | Topology | Devices |
 |---|---|---|
-| fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
-| fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain | sg13_lv_nmos, sg13_lv_pmos |
+| fogs_encoder (rtl/fogs_encoder.sv) | input register with asynchronous reset, register clock gated by sg13g2_lgcp_1, D held and code 0 in power-down, D[7] inverted for two's complement, two-level thermometer decode, one and-or gate per output | sg13g2_stdcell |
+| fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain gated by a latch and NAND that take PD while CLK is low | sg13_lv_nmos, sg13_lv_pmos |
 | fogs_switch | differential PMOS current switches in saturation, minimum length, n-wells on DVDD so that body effect keeps the on switch saturated at ff and 125 C | sg13_lv_pmos |
 | fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
-| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
+| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC; for power-down an hv level shifter from DVDD to AVDD with protection devices on a shield reference, a DVDD detector, pull-ups on VBP and VBC, a cut of the reference branch and a tie of IREF to VSS | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
 | fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
 | fogs_dac (spice/fogs_dac.spice) | fogs_core with the encoder acting through d_cosim and kit output buffers, for the clocked testbenches | |
 
@@ -95,12 +95,12 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 
 | Document | Contents |
 |---|---|
-| doc/datasheet.rst | the reference manual: pins, operating conditions, timing, every row at every corner, noise, main curves and the area against INL yield |
+| doc/datasheet.rst | the reference manual: pins, operating conditions, timing, power-down and format, every row at every corner, noise, main curves and the area against yield |
 | doc/sequence.rst | the switching sequence |
 | doc/bias.rst, doc/driver.rst | the bias and the drivers |
 | doc/array.rst | the drawn array |
 | doc/encoder.rst, doc/cosimulation.rst | the encoder, its flow, and its co-simulation with the transistors |
-| doc/model.rst | the model and its parameters |
+| doc/model.rst | the model, its parameters, its timing against the transistors and the spectrum run |
 | doc/corners.rst | the corner crossings and the long mismatch run |
 | doc/design_review.rst, doc/failures.rst | the review table and the design failures met on the way |
 
@@ -112,9 +112,11 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 | DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
 | VSS | ground | 0 V | one ground for both supplies |
 | IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS |
-| D[7:0] | input | DVDD levels | straight binary code, registered on the CLK rise |
+| D[7:0] | input | DVDD levels | code, registered on the CLK rise |
 | CLK | input | DVDD levels, 200 MHz | sample clock |
 | RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
+| PD | input | DVDD levels | power-down, active high, taken and released while CLK is low; IREF is tied to VSS while it is high |
+| FORMAT | input | DVDD levels, static | low for straight binary, high for two's complement (D[7] inverted at the register) |
 | IOUTP, IOUTN | output | 0 to 0.31 V | current outputs, IOUTP carries the code |
 
 ## Use
@@ -127,7 +129,7 @@ The tests build what is generated and check it against the committed copies, dra
 
     make test
 
-`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists what is not met yet. One testbench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png, `make cosim` compiles the encoder for d_cosim, `make datasheet` rewrites doc/datasheet_results.inc, doc/datasheet_yield.inc and the plots under doc/plots from the last run in build/signoff, and `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc. `flow/run.sh` runs the encoder's flow alone into build/flow.
+`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists what is not met yet. One testbench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png, `make cosim` compiles the encoder for d_cosim, `make datasheet` rewrites doc/datasheet_results.inc, doc/datasheet_yield.inc and the plots under doc/plots from the last run in build/signoff, `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc, and `make spectrum` runs the whole circuit and the model on a 256-sample sine at the typical corner outside CI (benches/spectrum.sp, benches/spectrum.py, benches/spectrum.toml) and redraws doc/plots/model_spectrum.png. `flow/run.sh` runs the encoder's flow alone into build/flow.
 
 Needed on the machine: ngspice with the kit's OSDI models and XSPICE's d_cosim for Icarus, Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit in $PDK_ROOT, KLayout's Python module ($PYTHON_EXE, or the klayout package), Python 3 and GNU make. .ci/run installs numpy, pytest, klayout and matplotlib into a virtual environment under build/venv and puts it first on PATH, so it works with an externally managed python3 and an empty HOME.
 
