@@ -82,15 +82,16 @@ The encoder registers D on the rising edge of CLK. The flip-flops of fogs_driver
 Parameter                                   Value                             Source
 ==========================================  ================================  ===============================================
 clock period                                5 ns                              encoder flow constraint
-D and RST_N valid before the rising edge    1.4 ns (arrival 3.6 ns after the  encoder flow, setup slack 0.99 ns at slow
-                                            previous rise)
+D, RST_N, PD and FORMAT valid before the    1.4 ns (arrival 3.6 ns after the  encoder flow, setup slack 0.63 ns at slow
+rising edge                                 previous rise)
 encoder to driver                           2.3 ns after the rising edge      encoder flow, falling-edge output constraint
                                             at most
 latency, registering rise to output         2.5 ns plus the switching delay   encoder and driver
-switching delay after the CLK fall          241 ps slow, 159 ps typical,      model parameters from the timing slice of the
-                                            109 ps fast (unary, T1)           linearity testbench, without mismatch
-output edge, 10 to 90 %                     118 ps slow, 101 ps typical,      as above
-                                            90 ps fast
+switching delay after the CLK fall          250 ps slow, 167 ps typical,      model parameters from the timing slice of the
+                                            118 ps fast (unary, T1, to the    linearity testbench, without mismatch
+                                            50 % point of its output)
+output edge, 10 to 90 %                     79 ps slow, 42 ps typical,        as above
+                                            43 ps fast (unary, T1)
 settling to 0.5 LSB after the CLK fall      see the results table (settling)  step testbench with the encoder acting
 ==========================================  ================================  ===============================================
 
@@ -108,7 +109,7 @@ After PD falls, the first code latched is 0 and the next one is the input's, and
 Results
 -------
 
-The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures, the timing above and the plots below come from one run of ``.ci/run`` in a fresh clone of commit 9c0f4a2 (``make test``), whose last step, ``make datasheet``, wrote this table and the plots from that run's folder build/signoff.
+The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures, the timing above and the plots below come from one run of ``.ci/run`` in a fresh clone of commit 4d65896 (``make test``), whose last step, ``make datasheet``, wrote this table and the plots from that run's folder build/signoff.
 
 .. include:: datasheet_results.inc
 

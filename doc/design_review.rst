@@ -210,7 +210,7 @@ The third release met every row of the specification. The drawn array, the encod
      - major
      - model_inl_error_lsb compares DC values only, so a model with zero delays passes every row.
      - In its runs without mismatch the linearity testbench simulates fogs_core at transistor level through a full-scale step and the 127 to 128 transition, and runs the model on the same codes.
-     - Rows model_settling and model_glitch at every corner (model document, runs L1 to L3: 1.4 to 2.5 % and 0.054 to 0.061 pV*s).
+     - Rows model_settling and model_glitch at every corner (1.4 to 2.5 % and 0.054 to 0.061 pV*s in the CI run of commit 4d65896).
    * - M2
      - major
      - The model's load lacked the 150 fF output wire of fogs_core, so its settling was 0.075 ns short at slow.
@@ -220,7 +220,7 @@ The third release met every row of the specification. The drawn array, the encod
      - major
      - model_sfdr_dbc is set by quantisation and does not move for 50 ps of skew.
      - The linearity testbench prints model_excess_dbc at slow, the largest spur of the model less the ideal held record, and ``make spectrum`` compares a 256-sample sine through the whole circuit with the model.
-     - model_excess_dbc in every run at slow (-78.1 and -75.3 dBc on seeds 1 and 2, -85.1 dBc without mismatch), tests/test_model.py with a known added tone, and the spectrum run of the model document (61.29 dBc on the transistors, 60.91 dBc on the model).
+     - model_excess_dbc in every run at slow (-85.1 dBc without mismatch and -69.9 dBc on the worst of the 8 seeds in the CI run of commit 4d65896), tests/test_model.py with a known added tone, and the spectrum run of the model document (61.29 dBc on the transistors, 60.91 dBc on the model).
    * - M4
      - major
      - The timing slice fed ideal sources without the element lines and copied T1's timing to T2 to T15.
@@ -235,7 +235,7 @@ The third release met every row of the specification. The drawn array, the encod
      - critical
      - A wake-up testbench clocked for a microsecond would cost about 45 CPU-minutes a corner.
      - The powerdown testbench clocks 2 periods before power-down, 10 in it and 4 after PD falls, then holds CLK low while the bias settles.
-     - Testbench powerdown, about 140 s of CPU at slow (README, Run time).
+     - Testbench powerdown, about 140 s of CPU at slow (README, Run time). The whole of CI still misses its budget, which stands on signoff/pending (run_time).
    * - P2
      - critical
      - Once fogs_switch and fogs_bias have layout keys, a patch to their schematics reaches no simulation, so the planted circuit faults would no longer be caught.
@@ -245,7 +245,7 @@ The third release met every row of the specification. The drawn array, the encod
      - major
      - In power-down the start-up chain stays on and sinks from VBC against the pull-up, and the outside sink pulls an open IREF below VSS.
      - PD opens the start-up chain at its top and grounds the kick node, cuts the reference branch from IREF, and ties IREF to VSS through an hv NMOS.
-     - Row powerdown_current at every corner (3.7, 6.1 and 3.1 uA at typical, slow and fast) and the crossings Q1 to Q5 of the corner crossings document.
+     - Row powerdown_current at every corner (3.7, 6.2 and 3.1 uA at typical, slow and fast in the CI run of commit 4d65896) and the crossings Q1 to Q5 of the corner crossings document.
    * - P4
      - major
      - Holding the encoder at code 0 with CLK running costs about 40 uA at slow, which the RTL co-simulation cannot show.
@@ -288,7 +288,7 @@ Last reading of the plan
      - major
      - One CPU budget for this step and the next would let this one spend it all.
      - 75 CPU-minutes and 15 minutes of wall time before the blocks are drawn.
-     - /usr/bin/time around .ci/run in the closing run (README, Run time).
+     - /usr/bin/time around .ci/run in the closing run (README, Run time): 136.5 CPU-minutes and 22.3 minutes, over the budget, so it stands on signoff/pending (run_time).
    * - I5
      - major
      - Reference fingers drawn from the unit finger give 3 or 4 unit widths, and one identical driver slice cannot match the binary slices.

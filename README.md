@@ -29,51 +29,61 @@ The encoder registers the code on the rising edge of CLK and decodes the upper n
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 9c0f4a2 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function and step the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit 4d65896 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml side by side). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function, step and powerdown the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
 
 | Row | Figure | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| function_typical | function.error_lsb | at most 0.5 LSB | 0.008591 |  |  | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| function | function.error_lsb | at most 0.5 LSB | 0.008591 | 0.00646 | 0.01132 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| inl | linearity.inl_lsb, worst of 8 seeds | at most 0.7 LSB | 0.1745 | 0.1506 | 0.1967 | extracted array, schematic bias and switches |
-| dnl | linearity.dnl_lsb, worst of 8 seeds | at most 0.5 LSB | 0.1468 | 0.1241 | 0.1678 | extracted array, schematic bias and switches |
+| function_typical | function.error_lsb | at most 0.5 LSB | 0.008146 |  |  | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| function | function.error_lsb | at most 0.5 LSB | 0.008146 | 0.006396 | 0.01123 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| inl | linearity.inl_lsb, worst of 8 seeds | at most 0.7 LSB | 0.1427 | 0.1243 | 0.1601 | extracted array, schematic bias and switches |
+| dnl | linearity.dnl_lsb, worst of 8 seeds | at most 0.5 LSB | 0.1365 | 0.1153 | 0.1561 | extracted array, schematic bias and switches |
 | inl_gradient | linearity.inl_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
 | inl_gradient_rowcol (stretch) | linearity.inl_rowcol_lsb | printed | 0.1887 | 0.1532 | 0.2215 | extracted array, schematic bias and switches |
-| model_inl | linearity.model_inl_error_lsb, worst of 8 seeds | at most 0.15 LSB | 4.175e-06 | 6.143e-06 | 4.23e-06 | model against the extracted array, same draw |
-| sfdr | linearity.model_sfdr_dbc, worst of 8 seeds | at least 50 dBc |  | 67.97 |  | model, parameters from the extracted array |
-| sfdr_stretch (stretch) | linearity.model_sfdr_dbc, worst of 8 seeds | at least 56 dBc |  | 67.97 |  | model, parameters from the extracted array |
+| model_inl | linearity.model_inl_error_lsb, worst of 8 seeds | at most 0.15 LSB | 5.186e-06 | 7.317e-06 | 5.305e-06 | model against the extracted array, same draw |
+| sfdr | linearity.model_sfdr_dbc, worst of 8 seeds | at least 50 dBc |  | 67.98 |  | model, parameters from the extracted array |
+| sfdr_stretch (stretch) | linearity.model_sfdr_dbc, worst of 8 seeds | at least 56 dBc |  | 67.98 |  | model, parameters from the extracted array |
 | full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 | extracted array, schematic bias, switches and drivers |
 | settling | step.settling_ns | at most 4 ns | 1.187 | 1.257 | 1.147 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| glitch (stretch) | glitch.area_pvs | at most 5 pV*s | 0.2438 | 0.2521 | 0.2342 | extracted array, schematic bias, switches and drivers |
+| glitch (stretch) | glitch.area_pvs | at most 5 pV*s | 0.2455 | 0.2517 | 0.2359 | extracted array, schematic bias, switches and drivers |
 | power | power.total_mw | at most 35 mW | 14.01 |  |  | extracted array, schematic bias, switches and drivers |
-| startup | startup.time_us | at most 5 us | 0.2447 | 0.3639 | 0.1623 | extracted array, schematic bias, switches and drivers |
+| startup | startup.time_us | at most 5 us | 0.4217 | 0.568 | 0.2525 | extracted array, schematic bias, switches and drivers |
 | encoder_bench | encoder.failures | at most 0 | 0 |  |  | encoder RTL and model in Icarus |
 | flow_violations | flow.violations | at most 0 | 0 |  |  | encoder after the stock flow, slow and fast Liberty |
-| setup_slack | flow.setup_slack_ns | at least 0 ns | 0.9916 |  |  | encoder after the stock flow, slow and fast Liberty |
-| hold_slack | flow.hold_slack_ns | at least 0 ns | 2.501 |  |  | encoder after the stock flow, slow and fast Liberty |
+| setup_slack | flow.setup_slack_ns | at least 0 ns | 0.6314 |  |  | encoder after the stock flow, slow and fast Liberty |
+| hold_slack | flow.hold_slack_ns | at least 0 ns | 0.2157 |  |  | encoder after the stock flow, slow and fast Liberty |
 | function_gates | function.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | fullscale_gates | fullscale.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers |
 | step_gates | step.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | glitch_gates | glitch.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers |
 | power_gates | power.gate_faults | at most 0 | 0 |  |  | extracted array, schematic bias, switches and drivers |
-| element_self_check | linearity.element_check | at most 0.0001 | 4.79e-09 | 9.57e-09 | 3.19e-08 | extracted array, schematic bias and switches |
-| gradient_sensitivity | linearity.sensitivity_error_pct | -0.5 to 0.5 % | -0.03181 | -0.02206 | -0.04255 | extracted array, schematic bias and switches |
-| source_margin | linearity.source_margin_v | at least 0.2 V | 0.5851 | 0.6575 | 0.54 | extracted array, schematic bias and switches |
+| element_self_check | linearity.element_check | at most 0.0001 | 9.58e-09 | 6.38e-09 | 1.28e-08 | extracted array, schematic bias and switches |
+| gradient_sensitivity | linearity.sensitivity_error_pct | -0.5 to 0.5 % | -0.03181 | -0.02206 | -0.04254 | extracted array, schematic bias and switches |
+| source_margin | linearity.source_margin_v | at least 0.2 V | 0.5851 | 0.6574 | 0.54 | extracted array, schematic bias and switches |
 | cascode_margin | linearity.cascode_margin_v | at least 0.2 V | 1.315 | 0.8 | 1.769 | extracted array, schematic bias and switches |
+| model_settling | linearity.model_settling_error_pct | at most 10 % | 2.361 | 1.359 | 2.514 | model against fogs_core on transistors, extracted array |
+| sfdr_no_mismatch | linearity.model_sfdr_dbc | at least 50 dBc |  | 68.01 |  | model, parameters from the extracted array |
+| model_glitch | linearity.model_glitch_error_pvs | at most 0.1 pV*s | 0.05777 | 0.06115 | 0.05353 | model against fogs_core on transistors, extracted array |
 | function_encoder | function.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | step_encoder | step.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| encoder_powerdown | flow.encoder_powerdown_ua | at most 10 uA | 2.804 |  |  | encoder after the stock flow, slow and fast Liberty |
 | switch_margin | fullscale.switch_margin_v | at least 0.05 V | 0.1831 | 0.1673 | 0.1822 | extracted array, schematic bias, switches and drivers |
-| startup_hv_gate | startup.hv_vgs_max_v | at most 3.3 V | 2.331 | 2.551 | 2.154 | extracted array, schematic bias, switches and drivers |
+| startup_hv_gate | startup.hv_vgs_max_v | at most 3.3 V | 2.78 | 2.549 | 3.054 | extracted array, schematic bias, switches and drivers |
 | startup_lv_device | startup.lv_max_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias, switches and drivers |
+| wake_up | powerdown.wake_up_us | at most 1 us | 0.568 | 0.7016 | 0.4672 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_current | powerdown.powerdown_current_ua | at most 10 uA | 3.748 | 6.207 | 3.142 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_hv_gate_run | powerdown.hv_vgs_run_v | at most 3.3 V | 2.854 | 2.645 | 3.095 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_hv_gate_asleep | powerdown.hv_vgs_powerdown_v | at most 3.3 V | 2.876 | 2.667 | 3.11 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | array_inl_gradient | array.inl_gradient_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
 
-Both verdicts of that run are SIGNOFF PASS. signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient. signoff/pending is empty.
+Both verdicts of that run are SIGNOFF PASS. signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient. signoff/pending lists what is not built yet (the drawing of fogs_switch, fogs_driver and fogs_bias, the repairs of the array, L1 to L5 of the design review, and the move of the circuit faults into layout scripts, P2) and the run-time budget, which this change misses (Run time).
+
+The rows power and powerdown_current count the transistor-level blocks, because the encoder is RTL in the co-simulation. With the routed encoder's own figures from report_power (encoder_power_mw 0.428 mW with the power testbench's activity, encoder_powerdown_ua 2.80 uA, the larger of the slow and fast Liberty), the macrocell draws 14.44 mW at typical and 9.0 uA in power-down at the worst corner.
 
 Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails. function and step also count every encoder output that is not at the rails of its code at a latching edge (rows function_encoder and step_encoder).
 
-The configurations carry five planted faults, and every one is caught in that run: a reference branch drawn at 3 unit widths (full_scale, 4.25 mA), a driver output wired to the wrong gate line (fullscale_gates, 2), R[-1] of the encoder tied to 0 (encoder_bench, 286 failures), both switches of the 8 LSB pair drained onto IOUTP (sfdr, 37.89 dBc), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (array_inl_gradient, and LVS).
+The configurations carry five planted faults, and every one is caught in that run: a reference branch drawn at 3 unit widths (full_scale), a driver output wired to the wrong gate line (fullscale_gates), R[-1] of the encoder tied to 0 (encoder_bench), both switches of the 8 LSB pair drained onto IOUTP (sfdr_no_mismatch, the model's SFDR at slow without mismatch, which reruns one linearity session where the row sfdr would rerun eight), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (array_inl_gradient, and LVS).
 
-The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
+The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical, before the power-down change), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
 
 ## Blocks
 
@@ -135,22 +145,21 @@ Needed on the machine: ngspice with the kit's OSDI models and XSPICE's d_cosim f
 
 ## Run time
 
-CPU time of one run of each testbench at the slow corner with the array extracted, from `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (`signoff/fogs_array.toml` for array), or around the testbench's command in a folder that signoff prepared, as the column says. The CPU in CI is that time multiplied by the runs, an estimate, because the runs at typical and fast differ from slow. The whole of `.ci/run` was timed in the run of commit 9c0f4a2 above on this 8-core machine.
+CPU time of one run of each testbench, from `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (typical for power), on this 8-core machine with other runs beside it, as the last column says. A run costs more while the machine is full, as it is in CI, so the CPU in CI is taken from the whole run below, not from this table.
 
-| Testbench | Runs in CI | CPU for one run at slow | Measured in | CPU in CI |
-|---|---|---|---|---|
-| linearity (38 operating points, 256-code DC sweeps, gradient probe, timing slice, model ramp, and the model's sine at slow) | 3 without mismatch, 24 with, 8 more for the fault switch_lsb_drained | 150 s without mismatch, 133 s with | model document, CPU time | 78 min |
-| function (32 codes, 172 ns, whole circuit with the encoder) | 3 | 354 s | encoder co-simulation document | 18 min |
-| fullscale (3 periods) | 3, and 6 more for two faults | 30 s | release of the drawn array, commit b938ad1 | 4.5 min |
-| step (7 periods, with the encoder) | 3 | 98 s | encoder co-simulation document | 4.9 min |
-| glitch (7 periods) | 3 | 92 s | release of the drawn array, commit b938ad1 | 4.6 min |
-| power (22 periods) | 1, at typical | 289 s | release of the drawn array, commit b938ad1 | 4.8 min |
-| startup (operating point and four 7.2 us power-ups) | 3 | 92 s | release of the drawn array, commit b938ad1 | 4.6 min |
-| encoder (Icarus, 1570 checks) | 1, and 1 for the fault encoder_low_row | 36 s | fogs_encoder document | 1.2 min |
-| flow (the encoder's stock OpenROAD flow and timing at slow and fast) | 1 | 82 s | fogs_encoder document | 1.4 min |
-| array (gradient-alone sweeps of the extracted array) | 3, and 3 more for the fault | 76 s | release of the drawn array, commit b938ad1 | 7.6 min |
-| DRC, LVS and extraction of fogs_array | 1 each | 12 s, 5 s, 5 s | this run | 0.4 min |
-| driver, noise | none, no row names them | 52 s, 10 s | fogs_driver document, datasheet | |
-| whole CI (`.ci/run`) | | | this run | 148 min of CPU, 29.4 min of wall time |
+| Testbench | Runs in CI | CPU for one run | Measured with |
+|---|---|---|---|
+| linearity without mismatch (DC session, 19-element timing slice, transient of fogs_core and the model on it, the model's ramp, and the sine at slow) | 3, and 1 for the fault switch_lsb_drained | about 170 s at slow, 192 s at typical and 193 s at fast | `--corner slow --samples 2 -j 3` (299 s for this run and two with mismatch), `--corner typical` and `--corner fast` with `--samples 0`, side by side |
+| linearity with mismatch (DC session, timing slice, the model's ramp, and the sine at slow) | 24 | about 65 s at slow and fast; at typical 1550 s for the nine runs of `--corner typical --samples 8 -j 8`, up to three times a clean run for the draws whose first operating point falls back to gmin stepping (Design failures) | as the column before says |
+| function (32 codes, whole circuit with the encoder) | 3 | 268 s | one other run beside it |
+| fullscale, step, glitch (3 to 7 periods) | 3 each, and 6 more fullscale for two faults | 23, 61 and 58 s | before the power-down change, two at a time |
+| power (22 periods, typical) | 1 | 167 s | before the power-down change, two at a time |
+| startup (eight 2 to 7.2 us power-ups, PD low and high) | 3 | 79 s | by itself |
+| powerdown (16 clocked periods and 1.2 us with CLK held) | 3 | 138 s | by itself; 180 s with five other runs beside it |
+| encoder (Icarus, 2767 checks) | 1, and 1 for the fault encoder_low_row | 48 s | by itself |
+| flow (stock flow, timing, and power from two VCD files) | 1 | 74 s | by itself |
+| array (gradient-alone sweeps of the extracted array) and its DRC, LVS and extraction | 3, and 3 for the fault array_drain_slip | not timed alone in this change | |
 
-The figures of the older measurements were taken before the switch wells moved to DVDD or before the model was added, as their documents say. The whole run is within the 30 minutes of wall time on 8 cores, with little to spare. Its longest parts are the linearity testbench, whose 27 runs and 8 fault runs each hold the extracted array of 648 devices, and the function testbench, the longest single run. signoff runs the planted faults after the rows, so the 8 linearity runs of switch_lsb_drained add about 10 minutes of wall time at the end.
+The linearity testbench takes every element alone from two DC sweeps of the solo index instead of 38 operating points, each of which had started from scratch with gmin stepping. On one netlist (commit 545048f, before any new device, because every new device shifts the mismatch draws of the instances after it) the old and the new testbench gave, at the three corners without mismatch and on CI's sample 1, the same inl, dnl and inl_gradient to all printed digits and model_inl within 4e-8 LSB, for 559 s of CPU time for the nine runs against 1092 s (`signoff sim signoff/fogs.toml linearity --corner typical,slow,fast --samples 2 -j 2` in a clone of each). The power-down logic of fogs_bias then made the DC sessions at typical and fast four times as long, which the order of the session's analyses and a diode chain in the bias mended for every run without mismatch and most with it (Design failures).
+
+The whole of `.ci/run` in the run of commit 4d65896 above took 8111 s of user and 79 s of system CPU time, 136.5 CPU-minutes, and 22.3 minutes of wall time on this 8-core machine (612 % of one core), from `/usr/bin/time -v` around it. That is over the budget of 75 CPU-minutes and 15 minutes that this step of the plan sets, and the budget stands on signoff/pending. An earlier closing run of the same change (commit e210849, with starting values for the bias in the linearity session) took 116.8 CPU-minutes and 19.8 minutes and failed one mismatch draw at typical. Most of the time is the linearity testbench, 28 runs with the 19-element timing slice and, without mismatch, the transient of fogs_core. Four of its eight draws at typical (seeds 3, 5, 7 and 8) fall back to gmin and source stepping in their first operating point and take up to three times a clean run, which is the power-down logic of fogs_bias and its DC solution (Design failures). The powerdown testbench (three runs of about 140 s) and the startup testbench with its PD-high power-ups are new. The two configurations run side by side, so the array configuration and the faults overlap the rows.
