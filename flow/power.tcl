@@ -1,17 +1,6 @@
 # power of the routed encoder at both corners, from the switching activity that
 # flow/activity_tb.sv recorded in Icarus on the final netlist
-define_corners {*}$::env(CORNERS)
-foreach corner $::env(CORNERS) {
-  foreach library $::env([string toupper $corner]_LIB_FILES) {
-    read_liberty -corner $corner $library
-  }
-}
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_sdc $::env(ENCODER_SDC)
-set_propagated_clock [all_clocks]
-foreach corner $::env(CORNERS) {
-  read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
-}
+source [file join [file dirname [info script]] routed.tcl]
 
 set lines {}
 
