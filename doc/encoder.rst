@@ -96,7 +96,7 @@ The platform lists sg13g2_lgcp_1 among its cells not to use, and its Liberty mar
 
 flow/constraint.sdc holds a 5 ns clock on CLK with 0.1 ns edges, a derate of 0.95 early and 1.05 late on every cell and net, the input and output delays above, and a load of 15 fF on every output (the driver's data input, 7.9 fF at fast, with its wire). The flow repairs timing after the clock tree in its own step. The SDC names the clock at the CLK port only and nothing in it moves once the tree is built, so the flow does not need SKIP_CTS_REPAIR_TIMING with the SDC sourced again in POST_CTS_TCL.
 
-flow/timing.tcl reads the final database, both corners' Liberty, the committed SDC and the parasitics that the flow extracted with OpenRCX. The kit's extraction rules hold one model, so both corners read the same parasitics, and the 5 % derate also acts on the wires. Into timing.txt in the flow's folder it writes the worst setup and hold slack of every path group at each corner, the setup and hold requirement and edge of every output, and the chain of cells from each output port back to the first cell that is not a buffer.
+flow/timing.tcl reads the final database, both corners' Liberty, the committed SDC and the parasitics that the flow extracted with OpenRCX, through flow/routed.tcl, which flow/power.tcl sources too. The kit's extraction rules hold one model, so both corners read the same parasitics, and the 5 % derate also acts on the wires. Into timing.txt in the flow's folder it writes the worst setup and hold slack of every path group at each corner, the setup and hold requirement and edge of every output, and the chain of cells from each output port back to the first cell that is not a buffer.
 
 Kept gates
 ----------
