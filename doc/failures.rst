@@ -111,7 +111,7 @@ The first run with DVDD at 0 V kept PD at DVDD levels from the testbench's sourc
 The bias's power-down logic stalled the DC sessions at typical and fast
 ----------------------------------------------------------------------
 
-With the power-down logic in fogs_bias, an operating point of the linearity testbench from scratch took about 6000 Newton iterations through gmin stepping whenever an element was steered to IOUTP, against about 300 with every element on IOUTN, and the solo sweeps and the probe, which started from such states, took four times as long at typical and fast. pass, the gate of the reference cut, was charged through a diode that then carried femtoamperes, and its DC value wandered by 0.2 mV from one sweep point to the next. A three-diode chain now draws a few nA through that diode, and every analysis of the session starts from every element on IOUTN: the solo sweeps run down from every element off, and the probe reaches its element by a two-point sweep of the solo index. Without mismatch no point of the three corners falls back to gmin stepping since. A mirror of the shield reference into sleep and pull-downs on the detector's clamp were tried as well and made the slow corner worse, so they were not kept. Starting values for the logic's nodes with .nodeset sped up the first operating point, but ngspice applies them again at the start of every later analysis, which then took thousands of iterations, so they were dropped. Some mismatch draws at typical still fall back to gmin and source stepping in their first operating point and a few sweep points, which costs up to three times the CPU time of a clean run; their element self-check stays below 2e-7 (run T8 of the README, Run time), and the row element_self_check holds every run to 1e-4.
+With the power-down logic in fogs_bias, an operating point of the linearity testbench from scratch took about 6000 Newton iterations through gmin stepping whenever an element was steered to IOUTP, against about 300 with every element on IOUTN, and the solo sweeps and the probe, which started from such states, took four times as long at typical and fast. pass, the gate of the reference cut, was charged through a diode that then carried femtoamperes, and its DC value wandered by 0.2 mV from one sweep point to the next. A three-diode chain now draws a few nA through that diode, and every analysis of the session starts from every element on IOUTN: the solo sweeps run down from every element off, and the probe reaches its element by a two-point sweep of the solo index. Without mismatch no point of the three corners falls back to gmin stepping since. A mirror of the shield reference into sleep and pull-downs on the detector's clamp were tried as well and made the slow corner worse, so they were not kept. ngspice's own aids did not help either: a shunt conductance on every node (rshunt of 1e10 and 1e12 ohm), a larger gmin, the KLU solver and a DC iteration limit of 200 or 1000 all made the session at typical slower. Starting values for the logic's nodes with .nodeset sped up the first operating point, but ngspice applies them again at the start of every later analysis, which then took thousands of iterations, so they were dropped. Some mismatch draws at typical still fall back to gmin and source stepping in their first operating point and a few sweep points, which costs up to three times the CPU time of a clean run; their element self-check stays below 2e-7 (run T8 of the README, Run time), and the row element_self_check holds every run to 1e-4.
 
 The model's first latched code was unknown
 ------------------------------------------
