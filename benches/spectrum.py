@@ -8,15 +8,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from fogs import linearity, model  # noqa: E402
+from stimulus import EDGE_NS, PERIOD_NS, pwl  # noqa: E402
 
 STIMULUS = ROOT / "benches/spectrum_stimulus.spice"
 WAVEFORM = "spectrum_waveform.txt"
 CYCLES = 13
 SAMPLES = 256
-PERIOD_NS = 5.0
-EDGE_NS = 0.1
 WARMUP = 2
 LEAD = model.LEAD
 
@@ -39,15 +39,6 @@ def periods(codes, lead=LEAD):
     """Codes of every period after the warm-up: the last lead codes of the record, then the record."""
     codes = np.asarray(codes)
     return np.concatenate((codes[codes.size - lead:], codes)).astype(int)
-
-
-def pwl(values, offset_ns):
-    points = [f"0 {{dvdd*{values[0]}}}"]
-    for period in range(1, len(values)):
-        if values[period] != values[period - 1]:
-            start = period * PERIOD_NS + offset_ns
-            points.append(f"{start:g}n {{dvdd*{values[period - 1]}}} {start + EDGE_NS:g}n {{dvdd*{values[period]}}}")
-    return " ".join(points)
 
 
 def stimulus_text(codes, cycles):
