@@ -15,11 +15,12 @@ SEQUENCES = {
     "step": [0, 255, 255, 0, 0],
     "glitch": [127, 128, 128, 127, 127],
     "power": [0, 255] * 10,
-    "powerdown": [0, 255] * 5 + [255] * 4,
+    "powerdown": [90] + [255, 0] * 4 + [255] * 5,
 }
 
 # power-down from the first period after the warm-up, for 10 periods while D toggles.
-# PD moves with D, so both of its edges come while CLK is low.
+# PD moves with D, so both of its edges come while CLK is low. The warm-up code of the
+# powerdown testbench is not 0, so its gate pairs show the driver holding it while asleep.
 POWERDOWN_PERIODS = {"powerdown": (0, 10)}
 
 # fullscale holds its code from the start and counts its own clocks
