@@ -73,7 +73,12 @@ signoff:
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: generated layout cosim pytest signoff datasheet
+test: generated layout cosim pytest signoff runtime datasheet
+
+# time of every run of the last signoff run, for the README's run-time table
+.PHONY: runtime
+runtime:
+	$(PYTHON) -m fogs.runtime build/signoff
 
 # datasheet plots and tables from the last signoff run in build/signoff
 .PHONY: datasheet
