@@ -90,7 +90,8 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     """The deck of one session: operating point, element currents if asked, both sweeps and the 10 mV probe.
 
     probe holds (instance, gate source, volts) of every source finger of the
-    probed element, and margins the source and cascode instance of one unit.
+    probed element, or is None to leave the probe out, and margins the source
+    and cascode instance of one unit.
     """
     unary = " ".join(f"IU{k}" for k in range(1, 16)) + " IB0 IB1 IB2 IB3"
     gp = " ".join(gate_names(element)[0] for element in ELEMENTS)
@@ -127,9 +128,10 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
 
     # gm/Id of the probed source fingers, at code 0, where the cascode holds them at the
     # operating point that they have with their element alone on IOUTP
-    lines.append("let conductance = " + " + ".join(device_vector(instance, "gm") for instance, _, _ in probe))
-    lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
-    lines += [f"let probe_expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "print probe_expected"]
+    if probe:
+        lines.append("let conductance = " + " + ".join(device_vector(instance, "gm") for instance, _, _ in probe))
+        lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
+        lines += [f"let probe_expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "print probe_expected"]
 
     # every element alone, at both output voltages, as sweeps of the solo index down from
     # every element off, which is the probe's baseline
@@ -148,11 +150,12 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
                   "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
 
     # 10 mV more on every source finger of one unary source, its element alone on IOUTP
-    probe_sweep = [f"dc vsolo {solo} {PROBE_ELEMENT} {PROBE_ELEMENT - solo}", "let positive = i(vsensep)"]
-    lines += probe_sweep + ["let probe_before = positive[1]", "print probe_before"]
-    for _, source, volts in probe:
-        lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
-    lines += probe_sweep + ["let probe_after = positive[1]", "print probe_after"]
+    if probe:
+        probe_sweep = [f"dc vsolo {solo} {PROBE_ELEMENT} {PROBE_ELEMENT - solo}", "let positive = i(vsensep)"]
+        lines += probe_sweep + ["let probe_before = positive[1]", "print probe_before"]
+        for _, source, volts in probe:
+            lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
+        lines += probe_sweep + ["let probe_after = positive[1]", "print probe_after"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -290,8 +293,10 @@ def main(argv=None):
     text, shifts = gradient.apply_with_report(netlist, table, sequence.threshold_shift_mv, unit_width_um=width)
     (folder / "gradient.spice").write_text(text)
     (folder / "gradient.txt").write_text("\n".join(gradient.report_lines(shifts)) + "\n")
-    probe = probe_fingers(table, shifts)
-    print(f"probe devices: {' '.join('xarray.' + instance for instance, _, _ in probe)}")
+    # the rows on the probe judge the runs without mismatch alone
+    probe = None if mismatch else probe_fingers(table, shifts)
+    if probe:
+        print(f"probe devices: {' '.join('xarray.' + instance for instance, _, _ in probe)}")
 
     margins = None
     includes = [folder / "gradient.spice"]
@@ -316,8 +321,9 @@ def main(argv=None):
     # IOUTP with every element off is taken off the probed source's current, so that a
     # switch that feeds IOUTP in every state does not dilute the 10 mV check
     elements, baseline = (None, 0.0) if arguments.array else read_elements(folder)
-    before, after, expected = parse_probe(log)
-    sensitivity = (before - after) / (before - baseline)
+    if probe:
+        before, after, expected = parse_probe(log)
+        sensitivity = (before - after) / (before - baseline)
 
     if arguments.array:
         print(f"inl_gradient_lsb = {worst(inl):.6g}")
@@ -334,18 +340,23 @@ def main(argv=None):
         print(f"inl_rowcol_lsb = {worst(rowcol_inl):.6g}")
     print(f"span_ma = {(optimized[-1] - optimized[0]) * 1e3:.6g}")
     print(f"element_check = {check:.3g}")
-    _print_sensitivity(sensitivity, expected)
+    if probe:
+        _print_sensitivity(sensitivity, expected)
     source_margin, cascode_margin = parse_margins(log)
     print(f"source_margin_v = {source_margin:.4g}")
     print(f"cascode_margin_v = {cascode_margin:.4g}")
     print(f"unit_output_mohm = {_unit_output_resistance(elements):.4g}")
     _write_elements(folder / "elements.csv", elements)
+
+    # the sfdr rows read the slow corner, the model's timing rows the runs without mismatch
+    slow = os.environ.get("SIGNOFF_CORNER") == "slow"
     model_figures(folder, header, os.environ["SIGNOFF_NETLIST"], elements, codes, optimized,
-                  sine=os.environ.get("SIGNOFF_CORNER") == "slow", transient=not mismatch)
+                  timed=slow or not mismatch, sine=slow, transient=not mismatch)
 
     if check > SELF_CHECK:
         raise BenchError(f"element currents measured alone and in the sweep differ by {check:.3g} of themselves")
-    _check_sensitivity(sensitivity, expected)
+    if probe:
+        _check_sensitivity(sensitivity, expected)
 
 
 def worst(values):
@@ -612,14 +623,48 @@ def measure_transitions(times, difference, falls):
     return settling, glitch
 
 
-def model_figures(folder, header, netlist, elements, codes, sweep, sine, transient):
-    """Model parameters on this draw, the model's INL against the sweep's and, if asked, its spectrum
-    and its step and midscale transition against the transistors'."""
+def model_figures(folder, header, netlist, elements, codes, sweep, timed, sine, transient):
+    """Model parameters on this draw, the model's INL against the sweep's and, if asked, the timing
+    slice, the model's spectrum and its step and midscale transition against the transistors'.
+
+    Without the slice every element switches at the fall with no edge and no charge. The
+    model's settled currents, and so its INL, do not depend on the timing.
+    """
+    if (sine or transient) and not timed:
+        raise BenchError("the model's spectrum and transient need the timing slice")
+    currents, conductances = element_parameters(elements, sweep)
+    if timed:
+        timing = slice_figures(folder, header, netlist, currents, sweep)
+        origin = "delays, edges and glitch charges of every element from the timing slice"
+    else:
+        timing = {element: {"delay": 0.0, "edge": 0.0, "charge": 0.0} for element in ELEMENTS}
+        origin = "no timing slice: zero delays, edges and glitch charges"
+
+    parameters = [model.Element(element, current, conductance, timing[element]["delay"], timing[element]["edge"],
+                                timing[element]["charge"])
+                  for element, current, conductance in zip(ELEMENTS, currents, conductances)]
+    path = folder / "model_parameters.txt"
+    model.write_parameters(path, parameters, notes=[
+        f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
+        "currents and conductances from the element currents of the linearity session", origin])
+
+    ramp = model.run(path, np.asarray(codes).astype(int), folder / "model_ramp")
+    print(f"model_inl_error_lsb = {model.inl_error_lsb(codes, ramp.settled, sweep):.4g}")
+    if sine:
+        sine_codes = linearity.sine_codes(model.SINE_CYCLES, model.SINE_SAMPLES)
+        record = model.run(path, sine_codes, folder / "model_sine")
+        print(f"model_sfdr_dbc = {model.sfdr_dbc(record.bins):.4g}")
+        print(f"model_excess_dbc = {model.excess_dbc(record.bins, sine_codes, record.settled):.4g}")
+    if transient:
+        compare_transient(folder, header, path)
+
+
+def slice_figures(folder, header, netlist, currents, sweep):
+    """Timing of every element from the slice, fed with this draw's currents, and its figures printed."""
     netlist_text = Path(netlist).read_text()
     if not re.search(r"(?im)^\s*\.subckt\s+fogs_driver\s", netlist_text):
         raise BenchError("the netlist holds no fogs_driver, which the timing slice needs")
     capacitances = line_capacitance(netlist_text)
-    currents, conductances = element_parameters(elements, sweep)
     nominal = np.array([model.WEIGHTS[element] for element in ELEMENTS]) * (sweep[-1] - sweep[0]) / 510
     steering = currents > STEERING_FLOOR * nominal
     for element in np.array(ELEMENTS)[~steering]:
@@ -643,25 +688,7 @@ def model_figures(folder, header, netlist, elements, codes, sweep, sine, transie
     print(f"unary_glitch_fc = {np.mean([timing[element]['charge'] for element in unary]) * 1e15:.4g}")
     print(f"line_capacitance_min_ff = {min(capacitances.values()) * 1e15:.4g}")
     print(f"line_capacitance_max_ff = {max(capacitances.values()) * 1e15:.4g}")
-
-    parameters = [model.Element(element, current, conductance, timing[element]["delay"], timing[element]["edge"],
-                                timing[element]["charge"])
-                  for element, current, conductance in zip(ELEMENTS, currents, conductances)]
-    path = folder / "model_parameters.txt"
-    model.write_parameters(path, parameters, notes=[
-        f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
-        "currents and conductances from the element currents of the linearity session",
-        "delays, edges and glitch charges of every element from the timing slice"])
-
-    ramp = model.run(path, np.asarray(codes).astype(int), folder / "model_ramp")
-    print(f"model_inl_error_lsb = {model.inl_error_lsb(codes, ramp.settled, sweep):.4g}")
-    if sine:
-        sine_codes = linearity.sine_codes(model.SINE_CYCLES, model.SINE_SAMPLES)
-        record = model.run(path, sine_codes, folder / "model_sine")
-        print(f"model_sfdr_dbc = {model.sfdr_dbc(record.bins):.4g}")
-        print(f"model_excess_dbc = {model.excess_dbc(record.bins, sine_codes, record.settled):.4g}")
-    if transient:
-        compare_transient(folder, header, path)
+    return timing
 
 
 def compare_transient(folder, header, parameters):

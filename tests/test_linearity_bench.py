@@ -575,3 +575,32 @@ def test_probe_baseline_is_taken_off_the_probed_current(tmp_path):
     assert bench.parse_probe(log) == (3.5e-4, 3.45e-4, 0.02)
     with pytest.raises(bench.BenchError, match="both currents"):
         bench.parse_probe(log.replace("probe_after", "probe_nothing"))
+
+
+def test_deck_without_the_probe_keeps_the_sweeps():
+    count = len(bench.ELEMENTS) + 1
+    deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, None, margins=("X4", "X3"), rowcol=False)
+    analyses = [line for line in deck.splitlines() if line.split()[:1] in (["op"], ["dc"])]
+    assert analyses == ["op", f"dc vsolo {count} 1 -1", f"dc vsolo {count} 1 -1", "dc vcode 0 255 1"]
+    assert "probe" not in deck and "source_margin" in deck
+
+
+def test_model_without_the_slice_gives_the_inl_error(tmp_path, monkeypatch, capsys):
+    elements, sweep = draw("sample1")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    bench.model_figures(tmp_path, "header.spice", tmp_path / "no_netlist.spice", elements, np.arange(256),
+                        sweep_array(sweep), timed=False, sine=False, transient=False)
+    printed = capsys.readouterr().out.splitlines()
+    assert len(printed) == 1 and printed[0].startswith("model_inl_error_lsb = ")
+    assert float(printed[0].split()[-1]) < 1e-4
+    parameters = model.read_parameters(tmp_path / "model_parameters.txt")
+    assert all((element.delay, element.edge, element.glitch) == (0.0, 0.0, 0.0) for element in parameters)
+    assert not (tmp_path / "timing_slice.sp").exists()
+
+
+def test_model_spectrum_without_the_slice_is_refused(tmp_path):
+    elements, sweep = draw("sample1")
+    with pytest.raises(bench.BenchError, match="need the timing slice"):
+        bench.model_figures(tmp_path, "header.spice", tmp_path / "no_netlist.spice", elements, np.arange(256),
+                            sweep_array(sweep), timed=False, sine=True, transient=False)

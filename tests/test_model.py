@@ -137,6 +137,20 @@ def test_settled_current_follows_the_output_conductance(tmp_path):
     assert model.settled_difference(states, elements) == pytest.approx(result.settled, rel=1e-12)
 
 
+
+def test_settled_currents_do_not_depend_on_the_timing(tmp_path):
+    # the linearity testbench runs the model without the timing slice where only its INL is read
+    changes = {"T3": {"current": 1.02 * 16 * UNIT, "conductance": 2e-9, "delay": 3.1e-10, "edge": 1.4e-10, "glitch": -7e-15},
+               "T9": {"conductance": 1e-6, "delay": 1.7e-10, "edge": 4e-11, "glitch": 3e-15},
+               "B3": {"current": 0.97 * 8 * UNIT, "delay": 2.5e-10, "edge": 3e-10}}
+    timed = elements_with(**changes)
+    untimed = [element._replace(delay=0.0, edge=0.0, glitch=0.0) for element in timed]
+    with_timing = simulate(timed, CODES, tmp_path, "timed")
+    without = simulate(untimed, CODES, tmp_path, "untimed")
+    assert np.array_equal(with_timing.settled, without.settled)
+    assert not np.array_equal(with_timing.bins, without.bins)
+
+
 # bin averages from exact event times
 
 def test_ramp_is_averaged_exactly(tmp_path):
