@@ -27,6 +27,10 @@ MARGIN_LINE = "IU1"
 ELEMENTS = model.ELEMENTS
 ELEMENTS_FIRST = "elements_first.txt"
 ELEMENTS_SECOND = "elements_second.txt"
+SWEEP_OPTIMIZED = "sweep_optimized.txt"
+SWEEP_ROWCOL = "sweep_rowcol.txt"
+SESSION = "session.txt"
+PROBE = "probe"
 
 # timing slice: the third and fourth CLK falls latch every element on and then off.
 # Against a 20 ps largest step at slow, 50 ps moved the instants by 0.03 ps, the edges by
@@ -86,13 +90,58 @@ def device_vector(instance, parameter):
     return f"@n.xarray.{instance}.nsg13_hv_pmos[{parameter}]"
 
 
+def session_points(elements=True, rowcol=True):
+    """(file, solo index, output offset, code, order) of every point of the session's sweep, in the
+    order visited, and then the probe's two points.
+
+    Neighbouring points differ in the output voltage alone or in a few elements, so each
+    starts from the solution of the one before. The row-column sweep runs down to code 0,
+    where the margins and gm/Id are read.
+    """
+    off = len(ELEMENTS) + 1
+    points = []
+    if elements:
+        points += [(ELEMENTS_FIRST, index, 0.0, 0, 0) for index in range(off, 0, -1)]
+        points += [(ELEMENTS_SECOND, index, SECOND_OUTPUT_VOLTS, 0, 0) for index in range(1, off + 1)]
+    points += [(SWEEP_OPTIMIZED, 0, 0.0, code, 0) for code in range(256)]
+    if rowcol:
+        points += [(SWEEP_ROWCOL, 0, 0.0, code, 1) for code in range(255, -1, -1)]
+    return points + [(PROBE, off, 0.0, 0, 0), (PROBE, PROBE_ELEMENT, 0.0, 0, 0)]
+
+
+def stepped(values):
+    """B-source expression of v(step) that equals values[n] at every step n, built from its linear runs."""
+    runs, first = [], 0
+    while first < len(values):
+        slope = values[first + 1] - values[first] if first + 1 < len(values) else 0
+        last = first
+        while last + 1 < len(values) and values[last + 1] - values[last] == slope:
+            last += 1
+        runs.append((first, last, values[first], slope))
+        first = last + 1
+
+    def line(first, start, slope):
+        return f"{start:.12g}" if slope == 0 else f"({start:.12g}+({slope:.12g})*(v(step)-{first}))"
+
+    first, _, start, slope = runs[-1]
+    expression = line(first, start, slope)
+    for first, last, start, slope in reversed(runs[:-1]):
+        expression = f"(v(step)<{last + 0.5:g} ? {line(first, start, slope)} : {expression})"
+    return expression
+
+
 def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=True, rowcol=True):
-    """The deck of one session: operating point, element currents if asked, both sweeps and the 10 mV probe.
+    """The deck of one session: element currents if asked and both code sweeps as one sweep of the
+    step index, then the margins and the 10 mV probe.
 
     probe holds (instance, gate source, volts) of every source finger of the
     probed element, or is None to leave the probe out, and margins the source
     and cascode instance of one unit.
     """
+    if (probe or margins) and not rowcol:
+        raise BenchError("the margins and the probe are read at the end of the row-column sweep")
+    points = session_points(elements, rowcol)
+    swept = len(points) - 2
     unary = " ".join(f"IU{k}" for k in range(1, 16)) + " IB0 IB1 IB2 IB3"
     gp = " ".join(gate_names(element)[0] for element in ELEMENTS)
     gn = " ".join(gate_names(element)[1] for element in ELEMENTS)
@@ -101,9 +150,12 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     lines += [".option reltol=1e-6",
               "", "xbias AVDD DVDD 0 IREF 0 VBP VBC fogs_bias", f"xarray AVDD VBP VBC {unary} fogs_array",
               f"xswitch DVDD {unary}", f"+ {gp}", f"+ {gn}", "+ IOUTP IOUTN fogs_switch", "",
-              "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u",
-              "vcode code 0 0", "vsolo solo 0 0", "vorder order 0 0", "",
-              "vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}", "voffp offp 0 0",
+              "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u", "vstep step 0 0",
+              f"bsolo solo 0 v={stepped([point[1] for point in points])}",
+              f"bcode code 0 v={stepped([point[3] for point in points])}",
+              f"border order 0 v={stepped([point[4] for point in points])}", "",
+              "vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}",
+              f"boffp offp 0 v={stepped([point[2] for point in points])}",
               "vsensen IOUTN loadn 0", f"rloadn loadn offn {LOAD_OHMS}", "voffn offn 0 0", ""]
 
     # a gate draws no current, so the larger of each driver's two resistances serves both lines
@@ -116,14 +168,18 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines.append(f"b{negative.lower()} {negative.lower()}_drive 0 v={{dvdd}}*{condition}")
         lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {ohms}")
 
-    # every analysis starts from the state with every element on IOUTN, whose operating point
-    # converges at once. With an element on IOUTP an operating point from scratch took thousands
-    # of iterations through gmin stepping, so such states are reached by continuation only.
-    lines += ["", ".control", "set num_threads=1", "op", "echo converged"]
+    # Each analysis starts from scratch with gmin stepping, which costs as much as 40 points of
+    # the sweep at typical, so every state is one point of a single sweep. Its first point has
+    # every element on IOUTN, the state whose operating point converges most easily.
+    lines += ["", ".control", "set num_threads=1", f"dc vstep 0 {swept - 1} 1", "echo converged",
+              "let difference = i(vsensep) - i(vsensen)", "let positive = i(vsensep)",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {SESSION} difference positive",
+              "unset wr_singlescale", "unset wr_vecnames", "let last = length(difference) - 1"]
     if margins:
         source, cascode = margins
-        lines += [f"let source_margin = v(avdd) - v(xarray.{MARGIN_NODE}) - {device_vector(source, 'vdss')}",
-                  f"let cascode_margin = v(xarray.{MARGIN_NODE}) - v({MARGIN_LINE.lower()}) - {device_vector(cascode, 'vdss')}",
+        lines += [f"let source_margin = v(avdd)[last] - v(xarray.{MARGIN_NODE})[last] - {device_vector(source, 'vdss')}",
+                  f"let cascode_margin = v(xarray.{MARGIN_NODE})[last] - v({MARGIN_LINE.lower()})[last] "
+                  f"- {device_vector(cascode, 'vdss')}",
                   "print source_margin cascode_margin"]
 
     # gm/Id of the probed source fingers, at code 0, where the cascode holds them at the
@@ -133,31 +189,43 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
         lines += [f"let probe_expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "print probe_expected"]
 
-    # every element alone, at both output voltages, as sweeps of the solo index down from
-    # every element off, which is the probe's baseline
-    solo = len(ELEMENTS) + 1
-    if elements:
-        for offset, name in ((0, ELEMENTS_FIRST), (SECOND_OUTPUT_VOLTS, ELEMENTS_SECOND)):
-            lines += [f"alter voffp dc={offset}", f"dc vsolo {solo} 1 -1", "let difference = i(vsensep) - i(vsensen)",
-                      "let positive = i(vsensep)", "set wr_singlescale", "set wr_vecnames",
-                      f"wrdata {name} difference positive", "unset wr_singlescale", "unset wr_vecnames"]
-        lines += ["alter voffp dc=0", "alter vsolo dc=0"]
-    lines += ["dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)", "wrdata sweep_optimized.txt difference"]
-
-    # row-column order, printed only without mismatch
-    if rowcol:
-        lines += ["alter vorder dc=1", "dc vcode 0 255 1", "let difference = i(vsensep) - i(vsensen)",
-                  "wrdata sweep_rowcol.txt difference", "alter vorder dc=0"]
-
-    # 10 mV more on every source finger of one unary source, its element alone on IOUTP
+    # 10 mV more on every source finger of one unary source, its element alone on IOUTP,
+    # each from every element off
     if probe:
-        probe_sweep = [f"dc vsolo {solo} {PROBE_ELEMENT} {PROBE_ELEMENT - solo}", "let positive = i(vsensep)"]
+        probe_sweep = [f"dc vstep {swept} {swept + 1} 1", "let positive = i(vsensep)"]
         lines += probe_sweep + ["let probe_before = positive[1]", "print probe_before"]
         for _, source, volts in probe:
             lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
         lines += probe_sweep + ["let probe_after = positive[1]", "print probe_after"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def split_session(folder, elements=True, rowcol=True):
+    """Writes the element files and the code sweeps from the session's one sweep."""
+    points = session_points(elements, rowcol)[:-2]
+    path = Path(folder) / SESSION
+    try:
+        header = path.read_text().splitlines()[0].split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, IndexError, ValueError) as error:
+        raise BenchError(f"cannot read the session's sweep in {path}: {error}") from None
+    if header != ["v-sweep", "difference", "positive"] or data.shape != (len(points), 3) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {len(points)} steps "
+                         f"with the difference and positive")
+    if not np.array_equal(data[:, 0], np.arange(len(points))):
+        raise BenchError(f"{path} does not step from 0 to {len(points) - 1}")
+
+    for name in dict.fromkeys(point[0] for point in points):
+        rows = [(point, difference, positive) for point, (_, difference, positive) in zip(points, data) if point[0] == name]
+        if name in (ELEMENTS_FIRST, ELEMENTS_SECOND):
+            rows.sort(key=lambda row: -row[0][1])
+            text = [" v-sweep difference positive"]
+            text += [f" {point[1]:.16e} {difference:.16e} {positive:.16e}" for point, difference, positive in rows]
+        else:
+            rows.sort(key=lambda row: row[0][3])
+            text = [f" {point[3]:.16e} {difference:.16e}" for point, difference, _ in rows]
+        (Path(folder) / name).write_text("\n".join(text) + "\n")
 
 
 def run_ngspice(folder, deck, name="linearity", marker="converged"):
@@ -293,7 +361,7 @@ def main(argv=None):
     text, shifts = gradient.apply_with_report(netlist, table, sequence.threshold_shift_mv, unit_width_um=width)
     (folder / "gradient.spice").write_text(text)
     (folder / "gradient.txt").write_text("\n".join(gradient.report_lines(shifts)) + "\n")
-    # the rows on the probe judge the runs without mismatch alone
+    # the rows on the probe and the margins judge the runs without mismatch alone
     probe = None if mismatch else probe_fingers(table, shifts)
     if probe:
         print(f"probe devices: {' '.join('xarray.' + instance for instance, _, _ in probe)}")
@@ -302,7 +370,7 @@ def main(argv=None):
     includes = [folder / "gradient.spice"]
     if arguments.array:
         includes = [SPICE / "fogs_bias.spice", SPICE / "fogs_switch.spice"] + includes
-    else:
+    elif not mismatch:
         margins = margin_devices(netlist)
         print(f"source margin device: xarray.{margins[0]}, gate on VBP, diffusions on AVDD and {MARGIN_NODE}")
         print(f"cascode margin device: xarray.{margins[1]}, gate on VBC, diffusions on {MARGIN_NODE} and {MARGIN_LINE}")
@@ -310,13 +378,14 @@ def main(argv=None):
     levels = {element: level for level, element in sequence.rowcol_permutation(4).items()}
     deck = deck_text(header, includes, levels, probe, margins=margins, elements=not arguments.array, rowcol=not mismatch)
     log = run_ngspice(folder, deck)
+    split_session(folder, elements=not arguments.array, rowcol=not mismatch)
 
     # sweeps
-    codes, optimized = linearity.read_sweep(folder / "sweep_optimized.txt")
+    codes, optimized = linearity.read_sweep(folder / SWEEP_OPTIMIZED)
     inl, dnl = linearity.inl_dnl(codes, optimized, count=256)
     rowcol_inl = None
     if not mismatch:
-        rowcol_codes, rowcol = linearity.read_sweep(folder / "sweep_rowcol.txt")
+        rowcol_codes, rowcol = linearity.read_sweep(folder / SWEEP_ROWCOL)
         rowcol_inl, _ = linearity.inl_dnl(rowcol_codes, rowcol, count=256)
     # IOUTP with every element off is taken off the probed source's current, so that a
     # switch that feeds IOUTP in every state does not dilute the 10 mV check
@@ -342,9 +411,10 @@ def main(argv=None):
     print(f"element_check = {check:.3g}")
     if probe:
         _print_sensitivity(sensitivity, expected)
-    source_margin, cascode_margin = parse_margins(log)
-    print(f"source_margin_v = {source_margin:.4g}")
-    print(f"cascode_margin_v = {cascode_margin:.4g}")
+    if margins:
+        source_margin, cascode_margin = parse_margins(log)
+        print(f"source_margin_v = {source_margin:.4g}")
+        print(f"cascode_margin_v = {cascode_margin:.4g}")
     print(f"unit_output_mohm = {_unit_output_resistance(elements):.4g}")
     _write_elements(folder / "elements.csv", elements)
 

@@ -161,7 +161,7 @@ def test_array_deck_includes_bias_and_switch():
                            [("X4", "vdvt_X4", 0.001)], elements=False)
     assert deck.splitlines()[1:5] == [".include header.spice", ".include spice/fogs_bias.spice",
                                       ".include spice/fogs_switch.spice", ".include gradient.spice"]
-    assert "source_margin" not in deck and "wrdata sweep_rowcol.txt difference" in deck
+    assert "source_margin" not in deck and "border order 0 v=(v(step)<255.5 ? 0 : (v(step)<511.5 ? 1 : 0))" in deck
 
 
 def test_origin_of_the_array():
@@ -550,18 +550,22 @@ def test_garbled_slice_output_is_refused(tmp_path):
 
 def test_every_analysis_starts_with_every_element_off():
     probe = [("X4", "vdvt_X4", 0.001)]
-    count = len(bench.ELEMENTS) + 1
-    for deck in (bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3")),
-                 bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)):
+    for elements in (True, False):
+        deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"), elements=elements)
+        points = bench.session_points(elements)
         analyses = [line for line in deck.splitlines() if line.split()[:1] in (["op"], ["dc"])]
-        assert analyses[0] == "op"
-        for line in analyses[1:]:
-            assert line in (f"dc vsolo {count} 1 -1", "dc vcode 0 255 1", f"dc vsolo {count} 1 {1 - count}")
-        assert deck.index("print probe_expected") < deck.index("print probe_before") < deck.index("print probe_after")
-    full = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"))
-    array = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, elements=False)
-    assert full.splitlines().count(f"dc vsolo {count} 1 -1") == 2
-    assert f"dc vsolo {count} 1 -1" not in array.splitlines()
+        assert analyses == [f"dc vstep 0 {len(points) - 3} 1"] + [f"dc vstep {len(points) - 2} {len(points) - 1} 1"] * 2
+        for first in (points[0], points[-2]):
+            assert first[1] in (0, len(bench.ELEMENTS) + 1) and first[3] == 0
+        assert deck.index("print source_margin") < deck.index("print probe_expected") < deck.index("print probe_before")
+        assert deck.index("print probe_before") < deck.index("alter v.xarray.vdvt_X4") < deck.index("print probe_after")
+
+
+def test_margins_and_probe_need_the_row_column_sweep():
+    with pytest.raises(bench.BenchError, match="row-column sweep"):
+        bench.deck_text("header.spice", ["gradient.spice"], LEVELS, None, margins=("X4", "X3"), rowcol=False)
+    with pytest.raises(bench.BenchError, match="row-column sweep"):
+        bench.deck_text("header.spice", ["gradient.spice"], LEVELS, [("X4", "vdvt_X4", 0.001)], rowcol=False)
 
 
 def test_probe_baseline_is_taken_off_the_probed_current(tmp_path):
@@ -577,12 +581,11 @@ def test_probe_baseline_is_taken_off_the_probed_current(tmp_path):
         bench.parse_probe(log.replace("probe_after", "probe_nothing"))
 
 
-def test_deck_without_the_probe_keeps_the_sweeps():
-    count = len(bench.ELEMENTS) + 1
-    deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, None, margins=("X4", "X3"), rowcol=False)
+def test_deck_with_mismatch_is_one_sweep():
+    deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, None, rowcol=False)
     analyses = [line for line in deck.splitlines() if line.split()[:1] in (["op"], ["dc"])]
-    assert analyses == ["op", f"dc vsolo {count} 1 -1", f"dc vsolo {count} 1 -1", "dc vcode 0 255 1"]
-    assert "probe" not in deck and "source_margin" in deck
+    assert analyses == [f"dc vstep 0 {2 * len(bench.ELEMENTS) + 2 + 255} 1"]
+    assert "probe" not in deck and "source_margin" not in deck
 
 
 def test_model_without_the_slice_gives_the_inl_error(tmp_path, monkeypatch, capsys):
@@ -604,3 +607,59 @@ def test_model_spectrum_without_the_slice_is_refused(tmp_path):
     with pytest.raises(bench.BenchError, match="need the timing slice"):
         bench.model_figures(tmp_path, "header.spice", tmp_path / "no_netlist.spice", elements, np.arange(256),
                             sweep_array(sweep), timed=False, sine=True, transient=False)
+
+
+@pytest.mark.parametrize("elements, rowcol", [(True, True), (True, False), (False, True)])
+def test_step_index_visits_every_state_of_the_session(elements, rowcol, tmp_path):
+    points = bench.session_points(elements, rowcol)
+    fields = {"solo": 1, "offp": 2, "code": 3, "order": 4}
+    lines = ["session states", "vstep step 0 0"]
+    for node, field in fields.items():
+        lines += [f"b{node} {node} 0 v={bench.stepped([point[field] for point in points])}", f"r{node} {node} 0 1"]
+    lines += [".control", f"dc vstep 0 {len(points) - 1} 1",
+              "wrdata steps.txt " + " ".join(f"v({node})" for node in fields), ".endc", ".end"]
+    (tmp_path / "steps.sp").write_text("\n".join(lines) + "\n")
+    subprocess.run(["ngspice", "-b", "steps.sp"], cwd=tmp_path, capture_output=True, check=True)
+    rows = np.loadtxt(tmp_path / "steps.txt", ndmin=2)[:, 1::2]
+    assert rows.shape == (len(points), 4)
+    assert rows == pytest.approx(np.array([point[1:] for point in points], dtype=float), abs=1e-12)
+    assert points[0][1:] == (len(bench.ELEMENTS) + 1, 0.0, 0, 0) if elements else points[0][1:] == (0, 0.0, 0, 0)
+    assert points[-2:] == [(bench.PROBE, len(bench.ELEMENTS) + 1, 0.0, 0, 0), (bench.PROBE, bench.PROBE_ELEMENT, 0.0, 0, 0)]
+    if rowcol:
+        assert points[-3][1:] == (0, 0.0, 0, 1)
+
+
+def test_neighbouring_states_differ_in_the_offset_or_in_few_elements():
+    levels = LEVELS
+    points = bench.session_points(True, True)[:-2]
+    def steered(point):
+        _, solo, _, code, order = point
+        if solo:
+            return {bench.ELEMENTS[solo - 1]} if solo <= len(bench.ELEMENTS) else set()
+        states = linearity.element_states(np.array([code]))[0]
+        on = {element for element, state in zip(bench.ELEMENTS, states) if state}
+        if order:
+            on = {f"T{levels[int(element[1:])]}" if element.startswith("T") else element for element in on}
+        return on
+    for before, after in zip(points, points[1:]):
+        assert len(steered(before) ^ steered(after)) <= 5 or before[3] in (127, 128) or after[3] in (127, 128)
+        assert before[2] == after[2] or steered(before) == steered(after)
+
+
+def test_session_is_split_into_the_element_files_and_sweeps(tmp_path):
+    points = bench.session_points(True, False)[:-2]
+    rows = [" v-sweep difference positive"]
+    rows += [f" {step:.10e} {1e-3 * step:.10e} {2e-3 * step:.10e}" for step in range(len(points))]
+    (tmp_path / bench.SESSION).write_text("\n".join(rows) + "\n")
+    bench.split_session(tmp_path, elements=True, rowcol=False)
+    elements, baseline = bench.read_elements(tmp_path)
+    assert elements[("T1", 0.0)] == pytest.approx((19e-3, 38e-3))
+    assert elements[("T1", bench.SECOND_OUTPUT_VOLTS)] == pytest.approx((20e-3, 40e-3))
+    assert elements[("B3", bench.SECOND_OUTPUT_VOLTS)] == pytest.approx((38e-3, 76e-3))
+    assert baseline == 0.0
+    codes, values = linearity.read_sweep(tmp_path / bench.SWEEP_OPTIMIZED)
+    assert np.array_equal(codes, np.arange(256)) and values == pytest.approx(1e-3 * (40 + codes))
+    assert not (tmp_path / bench.SWEEP_ROWCOL).exists()
+    (tmp_path / bench.SESSION).write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(bench.BenchError, match="rows"):
+        bench.split_session(tmp_path, elements=True, rowcol=False)
