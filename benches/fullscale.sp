@@ -7,7 +7,6 @@ FOGS full-scale output current at code 255
 
 .control
 set num_threads=1
-op
 run
 let outp_average = 1e30
 meas tran outp_average avg i(vsensep) from=11.5n to=12.5n

@@ -8,7 +8,6 @@ FOGS midscale glitch impulse, codes 127 and 128
 .control
 set num_threads=1
 let half = dvdd/2
-op
 run
 
 * latching falling edges at the pin, kept across the new plot
