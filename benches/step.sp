@@ -4,6 +4,9 @@ FOGS full-scale step settling from the latching clock edge, encoder acting
 
 .save v(loadp) v(loadn) v(CLK) v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.gp3) v(xdut.xcore.gn3) v(xdut.xcore.gp4) v(xdut.xcore.gn4) v(xdut.xcore.gp5) v(xdut.xcore.gn5) v(xdut.xcore.gp6) v(xdut.xcore.gn6) v(xdut.xcore.gp7) v(xdut.xcore.gn7) v(xdut.xcore.gp8) v(xdut.xcore.gn8) v(xdut.xcore.gp9) v(xdut.xcore.gn9) v(xdut.xcore.gp10) v(xdut.xcore.gn10) v(xdut.xcore.gp11) v(xdut.xcore.gn11) v(xdut.xcore.gp12) v(xdut.xcore.gn12) v(xdut.xcore.gp13) v(xdut.xcore.gn13) v(xdut.xcore.gp14) v(xdut.xcore.gn14) v(xdut.xcore.gp15) v(xdut.xcore.gn15) v(xdut.xcore.gpb0) v(xdut.xcore.gnb0) v(xdut.xcore.gpb1) v(xdut.xcore.gnb1) v(xdut.xcore.gpb2) v(xdut.xcore.gnb2) v(xdut.xcore.gpb3) v(xdut.xcore.gnb3)
 .save v(xdut.t1) v(xdut.rtl_t1) v(xdut.t2) v(xdut.rtl_t2) v(xdut.t3) v(xdut.rtl_t3) v(xdut.t4) v(xdut.rtl_t4) v(xdut.t5) v(xdut.rtl_t5) v(xdut.t6) v(xdut.rtl_t6) v(xdut.t7) v(xdut.rtl_t7) v(xdut.t8) v(xdut.rtl_t8) v(xdut.t9) v(xdut.rtl_t9) v(xdut.t10) v(xdut.rtl_t10) v(xdut.t11) v(xdut.rtl_t11) v(xdut.t12) v(xdut.rtl_t12) v(xdut.t13) v(xdut.rtl_t13) v(xdut.t14) v(xdut.rtl_t14) v(xdut.t15) v(xdut.rtl_t15) v(xdut.b0) v(xdut.rtl_b0) v(xdut.b1) v(xdut.rtl_b1) v(xdut.b2) v(xdut.rtl_b2) v(xdut.b3) v(xdut.rtl_b3)
+* reltol=1e-3 in place of 1e-4 moved settling_ns by 0.01 ns at most over the three corners
+* and took 30 % off the run
+.option reltol=1e-3
 .tran 10p {tstop} 0 50p
 
 .control
