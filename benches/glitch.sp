@@ -3,6 +3,9 @@ FOGS midscale glitch impulse, codes 127 and 128
 .include benches/stimulus/glitch.spice
 
 .save v(loadp) v(loadn) v(CLK) v(xdut.gp1) v(xdut.gn1) v(xdut.gp2) v(xdut.gn2) v(xdut.gp3) v(xdut.gn3) v(xdut.gp4) v(xdut.gn4) v(xdut.gp5) v(xdut.gn5) v(xdut.gp6) v(xdut.gn6) v(xdut.gp7) v(xdut.gn7) v(xdut.gp8) v(xdut.gn8) v(xdut.gp9) v(xdut.gn9) v(xdut.gp10) v(xdut.gn10) v(xdut.gp11) v(xdut.gn11) v(xdut.gp12) v(xdut.gn12) v(xdut.gp13) v(xdut.gn13) v(xdut.gp14) v(xdut.gn14) v(xdut.gp15) v(xdut.gn15) v(xdut.gpb0) v(xdut.gnb0) v(xdut.gpb1) v(xdut.gnb1) v(xdut.gpb2) v(xdut.gnb2) v(xdut.gpb3) v(xdut.gnb3)
+* reltol=1e-3 in place of 1e-4 moved area_pvs by 0.024 pV*s at most over the three corners
+* and took 35 % off the run
+.option reltol=1e-3
 .tran 10p {tstop} 0 50p
 
 .control
