@@ -90,23 +90,49 @@ def device_vector(instance, parameter):
     return f"@n.xarray.{instance}.nsg13_hv_pmos[{parameter}]"
 
 
-def session_points(elements=True, rowcol=True):
-    """(file, solo index, output offset, code, order) of every point of the session's sweep, in the
-    order visited, and then the probe's two points.
+def session_points(elements=True, rowcol=True, probe=False):
+    """(file, solo index, output offset, code, order, probe shift) of every point of the session's
+    sweep, in the order visited.
 
-    Neighbouring points differ in the output voltage alone or in a few elements, so each
-    starts from the solution of the one before. The row-column sweep runs down to code 0,
-    where the margins and gm/Id are read.
+    Neighbouring points differ in the output voltage, the probe shift or a few elements, so
+    each starts from the solution of the one before. The probe takes its element alone
+    before and after the 10 mV, and the row-column sweep runs down to code 0, where the
+    margins and gm/Id are read.
     """
     off = len(ELEMENTS) + 1
     points = []
     if elements:
-        points += [(ELEMENTS_FIRST, index, 0.0, 0, 0) for index in range(off, 0, -1)]
-        points += [(ELEMENTS_SECOND, index, SECOND_OUTPUT_VOLTS, 0, 0) for index in range(1, off + 1)]
-    points += [(SWEEP_OPTIMIZED, 0, 0.0, code, 0) for code in range(256)]
+        points += [(ELEMENTS_FIRST, index, 0.0, 0, 0, 0) for index in range(off, 0, -1)]
+    elif probe:
+        points += [(PROBE, off, 0.0, 0, 0, 0), (PROBE, PROBE_ELEMENT, 0.0, 0, 0, 0)]
+    if probe:
+        points.append((PROBE, PROBE_ELEMENT, 0.0, 0, 0, 1))
+    if elements:
+        points += [(ELEMENTS_SECOND, index, SECOND_OUTPUT_VOLTS, 0, 0, 0) for index in range(1, off + 1)]
+    points += [(SWEEP_OPTIMIZED, 0, 0.0, code, 0, 0) for code in range(256)]
     if rowcol:
-        points += [(SWEEP_ROWCOL, 0, 0.0, code, 1) for code in range(255, -1, -1)]
-    return points + [(PROBE, off, 0.0, 0, 0), (PROBE, PROBE_ELEMENT, 0.0, 0, 0)]
+        points += [(SWEEP_ROWCOL, 0, 0.0, code, 1, 0) for code in range(255, -1, -1)]
+    return points
+
+
+def probe_steps(points):
+    """Steps of the probed element alone at the first output voltage, before and after the 10 mV."""
+    alone = [step for step, point in enumerate(points) if point[1:3] == (PROBE_ELEMENT, 0.0)]
+    before = [step for step in alone if not points[step][5]]
+    after = [step for step in alone if points[step][5]]
+    if len(before) != 1 or len(after) != 1:
+        raise BenchError("the session holds no single probe point before and after the 10 mV")
+    return before[0], after[0]
+
+
+def shifted_gradient(text, probe):
+    """The gradient netlist with each probed finger's source following the global node shift, 10 mV a volt."""
+    for _, source, volts in probe:
+        pattern = re.compile(rf"(?im)^{re.escape(source)}(\s+\S+\s+\S+)\s+\S+\s*$")
+        if len(pattern.findall(text)) != 1:
+            raise BenchError(f"no single source {source} in the gradient netlist")
+        text = pattern.sub(lambda match: f"b{source[1:]}{match[1]} v={volts:.9g}+{SENSITIVITY_MV / 1000:g}*v(shift)", text)
+    return text
 
 
 def stepped(values):
@@ -131,8 +157,8 @@ def stepped(values):
 
 
 def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=True, rowcol=True):
-    """The deck of one session: element currents if asked and both code sweeps as one sweep of the
-    step index, then the margins and the 10 mV probe.
+    """The deck of one session: element currents and the probe if asked and both code sweeps, all
+    as one sweep of the step index, then the margins and gm/Id at its last point.
 
     probe holds (instance, gate source, volts) of every source finger of the
     probed element, or is None to leave the probe out, and margins the source
@@ -140,8 +166,7 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     """
     if (probe or margins) and not rowcol:
         raise BenchError("the margins and the probe are read at the end of the row-column sweep")
-    points = session_points(elements, rowcol)
-    swept = len(points) - 2
+    points = session_points(elements, rowcol, probe=bool(probe))
     unary = " ".join(f"IU{k}" for k in range(1, 16)) + " IB0 IB1 IB2 IB3"
     gp = " ".join(gate_names(element)[0] for element in ELEMENTS)
     gn = " ".join(gate_names(element)[1] for element in ELEMENTS)
@@ -153,7 +178,8 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
               "va AVDD 0 {vdd}", "vd DVDD 0 {dvdd}", "iref IREF 0 50u", "vstep step 0 0",
               f"bsolo solo 0 v={stepped([point[1] for point in points])}",
               f"bcode code 0 v={stepped([point[3] for point in points])}",
-              f"border order 0 v={stepped([point[4] for point in points])}", "",
+              f"border order 0 v={stepped([point[4] for point in points])}",
+              *([".global shift", f"bshift shift 0 v={stepped([point[5] for point in points])}"] if probe else []), "",
               "vsensep IOUTP loadp 0", f"rloadp loadp offp {LOAD_OHMS}",
               f"boffp offp 0 v={stepped([point[2] for point in points])}",
               "vsensen IOUTN loadn 0", f"rloadn loadn offn {LOAD_OHMS}", "voffn offn 0 0", ""]
@@ -169,9 +195,10 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines.append(f"r{negative.lower()} {negative.lower()}_drive {negative} {ohms}")
 
     # Each analysis starts from scratch with gmin stepping, which costs as much as 40 points of
-    # the sweep at typical, so every state is one point of a single sweep. Its first point has
-    # every element on IOUTN, the state whose operating point converges most easily.
-    lines += ["", ".control", "set num_threads=1", f"dc vstep 0 {swept - 1} 1", "echo converged",
+    # the sweep at typical and once fell through to a transient operating point under the 10 mV
+    # probe, so every state is one point of a single sweep. Its first point has every element
+    # on IOUTN, the state whose operating point converges most easily.
+    lines += ["", ".control", "set num_threads=1", f"dc vstep 0 {len(points) - 1} 1", "echo converged",
               "let difference = i(vsensep) - i(vsensen)", "let positive = i(vsensep)",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {SESSION} difference positive",
               "unset wr_singlescale", "unset wr_vecnames", "let last = length(difference) - 1"]
@@ -189,21 +216,16 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
         lines.append("let current = " + " + ".join(device_vector(instance, "ids") for instance, _, _ in probe))
         lines += [f"let probe_expected = conductance*{SENSITIVITY_MV / 1000:g}/current", "print probe_expected"]
 
-    # 10 mV more on every source finger of one unary source, its element alone on IOUTP,
-    # each from every element off
-    if probe:
-        probe_sweep = [f"dc vstep {swept} {swept + 1} 1", "let positive = i(vsensep)"]
-        lines += probe_sweep + ["let probe_before = positive[1]", "print probe_before"]
-        for _, source, volts in probe:
-            lines.append(f"alter v.xarray.{source} dc={volts + SENSITIVITY_MV / 1000:.9g}")
-        lines += probe_sweep + ["let probe_after = positive[1]", "print probe_after"]
+        before, after = probe_steps(points)
+        lines += [f"let probe_before = positive[{before}]", "print probe_before",
+                  f"let probe_after = positive[{after}]", "print probe_after"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def split_session(folder, elements=True, rowcol=True):
+def split_session(folder, elements=True, rowcol=True, probe=False):
     """Writes the element files and the code sweeps from the session's one sweep."""
-    points = session_points(elements, rowcol)[:-2]
+    points = session_points(elements, rowcol, probe)
     path = Path(folder) / SESSION
     try:
         header = path.read_text().splitlines()[0].split()
@@ -216,7 +238,7 @@ def split_session(folder, elements=True, rowcol=True):
     if not np.array_equal(data[:, 0], np.arange(len(points))):
         raise BenchError(f"{path} does not step from 0 to {len(points) - 1}")
 
-    for name in dict.fromkeys(point[0] for point in points):
+    for name in dict.fromkeys(point[0] for point in points if point[0] != PROBE):
         rows = [(point, difference, positive) for point, (_, difference, positive) in zip(points, data) if point[0] == name]
         if name in (ELEMENTS_FIRST, ELEMENTS_SECOND):
             rows.sort(key=lambda row: -row[0][1])
@@ -361,13 +383,18 @@ def main(argv=None):
     text, shifts = gradient.apply_with_report(netlist, table, sequence.threshold_shift_mv, unit_width_um=width)
     (folder / "gradient.spice").write_text(text)
     (folder / "gradient.txt").write_text("\n".join(gradient.report_lines(shifts)) + "\n")
-    # the rows on the probe and the margins judge the runs without mismatch alone
+
+    # the rows on the probe and the margins judge the runs without mismatch alone, and the
+    # session alone drives the probed fingers from the node shift
     probe = None if mismatch else probe_fingers(table, shifts)
+    gradient_path = folder / "gradient.spice"
     if probe:
         print(f"probe devices: {' '.join('xarray.' + instance for instance, _, _ in probe)}")
+        gradient_path = folder / "gradient_probe.spice"
+        gradient_path.write_text(shifted_gradient(text, probe))
 
     margins = None
-    includes = [folder / "gradient.spice"]
+    includes = [gradient_path]
     if arguments.array:
         includes = [SPICE / "fogs_bias.spice", SPICE / "fogs_switch.spice"] + includes
     elif not mismatch:
@@ -378,7 +405,7 @@ def main(argv=None):
     levels = {element: level for level, element in sequence.rowcol_permutation(4).items()}
     deck = deck_text(header, includes, levels, probe, margins=margins, elements=not arguments.array, rowcol=not mismatch)
     log = run_ngspice(folder, deck)
-    split_session(folder, elements=not arguments.array, rowcol=not mismatch)
+    split_session(folder, elements=not arguments.array, rowcol=not mismatch, probe=bool(probe))
 
     # sweeps
     codes, optimized = linearity.read_sweep(folder / SWEEP_OPTIMIZED)

@@ -140,7 +140,9 @@ def test_probe_takes_every_split_finger():
     deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"), elements=False)
     conductance = next(line for line in deck.splitlines() if line.startswith("let conductance"))
     assert conductance.count("@n.xarray.x") == 0 and conductance.count("@n.xarray.X") == 16
-    assert "alter v.xarray.vdvt_X31 dc=" in deck
+    shifted = bench.shifted_gradient(text, probe)
+    assert len(re.findall(r"(?m)^bdvt_X\d+ .* v=\S+\+0\.01\*v\(shift\)$", shifted)) == 16
+    assert re.search(r"(?m)^bdvt_X31 ", shifted) and not re.search(r"(?m)^vdvt_X31 ", shifted)
     assert "@n.xarray.X4.nsg13_hv_pmos[vdss]" in deck and "@n.xarray.X3.nsg13_hv_pmos[vdss]" in deck
     assert "echo element" not in deck
 
@@ -161,7 +163,7 @@ def test_array_deck_includes_bias_and_switch():
                            [("X4", "vdvt_X4", 0.001)], elements=False)
     assert deck.splitlines()[1:5] == [".include header.spice", ".include spice/fogs_bias.spice",
                                       ".include spice/fogs_switch.spice", ".include gradient.spice"]
-    assert "source_margin" not in deck and "border order 0 v=(v(step)<255.5 ? 0 : (v(step)<511.5 ? 1 : 0))" in deck
+    assert "source_margin" not in deck and "border order 0 v=(v(step)<258.5 ? 0 : 1)" in deck
 
 
 def test_origin_of_the_array():
@@ -548,17 +550,27 @@ def test_garbled_slice_output_is_refused(tmp_path):
         bench.read_slice(tmp_path / "none.txt")
 
 
-def test_every_analysis_starts_with_every_element_off():
+def test_every_state_is_one_point_of_a_single_sweep():
     probe = [("X4", "vdvt_X4", 0.001)]
     for elements in (True, False):
         deck = bench.deck_text("header.spice", ["gradient.spice"], LEVELS, probe, margins=("X4", "X3"), elements=elements)
-        points = bench.session_points(elements)
+        points = bench.session_points(elements, probe=True)
         analyses = [line for line in deck.splitlines() if line.split()[:1] in (["op"], ["dc"])]
-        assert analyses == [f"dc vstep 0 {len(points) - 3} 1"] + [f"dc vstep {len(points) - 2} {len(points) - 1} 1"] * 2
-        for first in (points[0], points[-2]):
-            assert first[1] in (0, len(bench.ELEMENTS) + 1) and first[3] == 0
+        assert analyses == [f"dc vstep 0 {len(points) - 1} 1"]
+        assert points[0][1] == len(bench.ELEMENTS) + 1 and points[-1][1:] == (0, 0.0, 0, 1, 0)
+        assert "alter" not in deck and ".global shift" in deck
+        before, after = bench.probe_steps(points)
+        assert after == before + 1 and points[before][1] == points[after][1] == bench.PROBE_ELEMENT
         assert deck.index("print source_margin") < deck.index("print probe_expected") < deck.index("print probe_before")
-        assert deck.index("print probe_before") < deck.index("alter v.xarray.vdvt_X4") < deck.index("print probe_after")
+        assert f"let probe_after = positive[{after}]" in deck
+
+
+def test_probed_sources_follow_the_shift_node():
+    text = "* gradient\nvdvt_X4 dvt_X4 VBP 0.0015\nvdvt_X41 dvt_X41 VBP -0.002\n"
+    shifted = bench.shifted_gradient(text, [("X4", "vdvt_X4", 0.0015)])
+    assert shifted.splitlines() == ["* gradient", "bdvt_X4 dvt_X4 VBP v=0.0015+0.01*v(shift)", "vdvt_X41 dvt_X41 VBP -0.002"]
+    with pytest.raises(bench.BenchError, match="vdvt_X5"):
+        bench.shifted_gradient(text, [("X5", "vdvt_X5", 0.0)])
 
 
 def test_margins_and_probe_need_the_row_column_sweep():
@@ -609,10 +621,10 @@ def test_model_spectrum_without_the_slice_is_refused(tmp_path):
                             sweep_array(sweep), timed=False, sine=True, transient=False)
 
 
-@pytest.mark.parametrize("elements, rowcol", [(True, True), (True, False), (False, True)])
-def test_step_index_visits_every_state_of_the_session(elements, rowcol, tmp_path):
-    points = bench.session_points(elements, rowcol)
-    fields = {"solo": 1, "offp": 2, "code": 3, "order": 4}
+@pytest.mark.parametrize("elements, rowcol, probe", [(True, True, True), (True, False, False), (False, True, True)])
+def test_step_index_visits_every_state_of_the_session(elements, rowcol, probe, tmp_path):
+    points = bench.session_points(elements, rowcol, probe)
+    fields = {"solo": 1, "offp": 2, "code": 3, "order": 4, "shift": 5}
     lines = ["session states", "vstep step 0 0"]
     for node, field in fields.items():
         lines += [f"b{node} {node} 0 v={bench.stepped([point[field] for point in points])}", f"r{node} {node} 0 1"]
@@ -621,19 +633,19 @@ def test_step_index_visits_every_state_of_the_session(elements, rowcol, tmp_path
     (tmp_path / "steps.sp").write_text("\n".join(lines) + "\n")
     subprocess.run(["ngspice", "-b", "steps.sp"], cwd=tmp_path, capture_output=True, check=True)
     rows = np.loadtxt(tmp_path / "steps.txt", ndmin=2)[:, 1::2]
-    assert rows.shape == (len(points), 4)
+    assert rows.shape == (len(points), 5)
     assert rows == pytest.approx(np.array([point[1:] for point in points], dtype=float), abs=1e-12)
-    assert points[0][1:] == (len(bench.ELEMENTS) + 1, 0.0, 0, 0) if elements else points[0][1:] == (0, 0.0, 0, 0)
-    assert points[-2:] == [(bench.PROBE, len(bench.ELEMENTS) + 1, 0.0, 0, 0), (bench.PROBE, bench.PROBE_ELEMENT, 0.0, 0, 0)]
+    assert points[0][1:] == (len(bench.ELEMENTS) + 1, 0.0, 0, 0, 0) if elements or probe else points[0][1:] == (0, 0.0, 0, 0, 0)
+    assert sum(point[5] for point in points) == int(probe)
     if rowcol:
-        assert points[-3][1:] == (0, 0.0, 0, 1)
+        assert points[-1][1:] == (0, 0.0, 0, 1, 0)
 
 
 def test_neighbouring_states_differ_in_the_offset_or_in_few_elements():
     levels = LEVELS
-    points = bench.session_points(True, True)[:-2]
+    points = bench.session_points(True, True, True)
     def steered(point):
-        _, solo, _, code, order = point
+        _, solo, _, code, order, _ = point
         if solo:
             return {bench.ELEMENTS[solo - 1]} if solo <= len(bench.ELEMENTS) else set()
         states = linearity.element_states(np.array([code]))[0]
@@ -643,11 +655,12 @@ def test_neighbouring_states_differ_in_the_offset_or_in_few_elements():
         return on
     for before, after in zip(points, points[1:]):
         assert len(steered(before) ^ steered(after)) <= 5 or before[3] in (127, 128) or after[3] in (127, 128)
-        assert before[2] == after[2] or steered(before) == steered(after)
+        assert sum(before[2:] != after[2:] for before, after in [(before[2:3], after[2:3]), (before[5:], after[5:])]) <= 1 \
+            or steered(before) == steered(after)
 
 
 def test_session_is_split_into_the_element_files_and_sweeps(tmp_path):
-    points = bench.session_points(True, False)[:-2]
+    points = bench.session_points(True, False)
     rows = [" v-sweep difference positive"]
     rows += [f" {step:.10e} {1e-3 * step:.10e} {2e-3 * step:.10e}" for step in range(len(points))]
     (tmp_path / bench.SESSION).write_text("\n".join(rows) + "\n")
