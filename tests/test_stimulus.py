@@ -120,7 +120,7 @@ def test_power_down_clock_runs_every_period_then_stops_low():
     assert points[-1] == (count * PERIOD - PERIOD / 2 + stimulus.EDGE_NS, 0.0)
 
 
-def test_power_down_spans_ten_periods_after_code_zero_is_latched():
+def test_power_down_spans_ten_periods_after_the_entry_code_is_latched():
     pd = sources("powerdown")["PD"]
     warmup = stimulus.WARMUP
     assert [level for _, level in pd] == [0, 0, 1, 1, 0]
@@ -135,12 +135,19 @@ def test_power_down_edges_fall_while_clock_is_low():
         assert stimulus.EDGE_NS + 0.5 <= from_fall <= PERIOD / 2 - stimulus.EDGE_NS - 0.5
 
 
+def test_power_down_is_entered_from_a_code_other_than_zero():
+    points = sources("powerdown")
+    rise = points["PD"][2][0]
+    assert code_at(points, rise - PERIOD) == 90
+    assert stimulus.periods("powerdown")[:3] == [90, 90, 90]
+
+
 def test_power_down_data_toggle_and_full_scale_at_exit():
     points = sources("powerdown")
     pd = points["PD"]
     rise, fall = pd[2][0], pd[4][0]
     codes = {code_at(points, time) for time in range(int(rise) + 1, int(fall))}
-    assert codes == {0, 255}
+    assert codes == {90, 0, 255}
     assert code_at(points, fall) == 255
     count = len(stimulus.periods("powerdown"))
     assert all(code_at(points, fall + step * PERIOD / 2) == 255 for step in range(int(2 * (count * PERIOD - fall) / PERIOD)))
