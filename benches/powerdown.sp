@@ -13,44 +13,46 @@ rholdclk CLK 0 1e12
 .save v(xdut.xcore.gp1) v(xdut.xcore.gn1) v(xdut.xcore.gp2) v(xdut.xcore.gn2) v(xdut.xcore.gp3) v(xdut.xcore.gn3) v(xdut.xcore.gp4) v(xdut.xcore.gn4) v(xdut.xcore.gp5) v(xdut.xcore.gn5) v(xdut.xcore.gp6) v(xdut.xcore.gn6) v(xdut.xcore.gp7) v(xdut.xcore.gn7) v(xdut.xcore.gp8) v(xdut.xcore.gn8) v(xdut.xcore.gp9) v(xdut.xcore.gn9) v(xdut.xcore.gp10) v(xdut.xcore.gn10) v(xdut.xcore.gp11) v(xdut.xcore.gn11) v(xdut.xcore.gp12) v(xdut.xcore.gn12) v(xdut.xcore.gp13) v(xdut.xcore.gn13) v(xdut.xcore.gp14) v(xdut.xcore.gn14) v(xdut.xcore.gp15) v(xdut.xcore.gn15) v(xdut.xcore.gpb0) v(xdut.xcore.gnb0) v(xdut.xcore.gpb1) v(xdut.xcore.gnb1) v(xdut.xcore.gpb2) v(xdut.xcore.gnb2) v(xdut.xcore.gpb3) v(xdut.xcore.gnb3)
 
 * every net of the bias and the array, for the gate-oxide figures of fogs.oxide
-.save v(xdut.xcore.xbias.dead) v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.lowa)
-+ v(xdut.xcore.xbias.lowb) v(xdut.xcore.xbias.lowr) v(xdut.xcore.xbias.ncopy)
-+ v(xdut.xcore.xbias.ndc1) v(xdut.xcore.xbias.ndc2) v(xdut.xcore.xbias.ndp1)
-+ v(xdut.xcore.xbias.ndp2) v(xdut.xcore.xbias.nku) v(xdut.xcore.xbias.nls) v(xdut.xcore.xbias.npass)
-+ v(xdut.xcore.xbias.nref) v(xdut.xcore.xbias.nsh1) v(xdut.xcore.xbias.nsh2)
-+ v(xdut.xcore.xbias.ntop) v(xdut.xcore.xbias.nyl1) v(xdut.xcore.xbias.nyl2)
-+ v(xdut.xcore.xbias.pass) v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.release)
-+ v(xdut.xcore.xbias.shield) v(xdut.xcore.xbias.sleep) v(xdut.xcore.xbias.wake)
-+ v(xdut.xcore.xarray.b0mp) v(xdut.xcore.xarray.b1mm) v(xdut.xcore.xarray.b1pp)
-+ v(xdut.xcore.xarray.b2mm) v(xdut.xcore.xarray.b2mp) v(xdut.xcore.xarray.b2pm)
-+ v(xdut.xcore.xarray.b2pp) v(xdut.xcore.xarray.b3mm1) v(xdut.xcore.xarray.b3mm2)
-+ v(xdut.xcore.xarray.b3mp1) v(xdut.xcore.xarray.b3mp2) v(xdut.xcore.xarray.b3pm1)
-+ v(xdut.xcore.xarray.b3pm2) v(xdut.xcore.xarray.b3pp1) v(xdut.xcore.xarray.b3pp2)
-+ v(xdut.xcore.xarray.q01mm) v(xdut.xcore.xarray.q01mp) v(xdut.xcore.xarray.q01pm)
-+ v(xdut.xcore.xarray.q01pp) v(xdut.xcore.xarray.q02mm) v(xdut.xcore.xarray.q02mp)
-+ v(xdut.xcore.xarray.q02pm) v(xdut.xcore.xarray.q02pp) v(xdut.xcore.xarray.q03mm)
-+ v(xdut.xcore.xarray.q03mp) v(xdut.xcore.xarray.q03pm) v(xdut.xcore.xarray.q03pp)
-+ v(xdut.xcore.xarray.q04mm) v(xdut.xcore.xarray.q04mp) v(xdut.xcore.xarray.q04pm)
-+ v(xdut.xcore.xarray.q04pp) v(xdut.xcore.xarray.q05mm) v(xdut.xcore.xarray.q05mp)
-+ v(xdut.xcore.xarray.q05pm) v(xdut.xcore.xarray.q05pp) v(xdut.xcore.xarray.q06mm)
-+ v(xdut.xcore.xarray.q06mp) v(xdut.xcore.xarray.q06pm) v(xdut.xcore.xarray.q06pp)
-+ v(xdut.xcore.xarray.q07mm) v(xdut.xcore.xarray.q07mp) v(xdut.xcore.xarray.q07pm)
-+ v(xdut.xcore.xarray.q07pp) v(xdut.xcore.xarray.q08mm) v(xdut.xcore.xarray.q08mp)
-+ v(xdut.xcore.xarray.q08pm) v(xdut.xcore.xarray.q08pp) v(xdut.xcore.xarray.q09mm)
-+ v(xdut.xcore.xarray.q09mp) v(xdut.xcore.xarray.q09pm) v(xdut.xcore.xarray.q09pp)
-+ v(xdut.xcore.xarray.q10mm) v(xdut.xcore.xarray.q10mp) v(xdut.xcore.xarray.q10pm)
-+ v(xdut.xcore.xarray.q10pp) v(xdut.xcore.xarray.q11mm) v(xdut.xcore.xarray.q11mp)
-+ v(xdut.xcore.xarray.q11pm) v(xdut.xcore.xarray.q11pp) v(xdut.xcore.xarray.q12mm)
-+ v(xdut.xcore.xarray.q12mp) v(xdut.xcore.xarray.q12pm) v(xdut.xcore.xarray.q12pp)
-+ v(xdut.xcore.xarray.q13mm) v(xdut.xcore.xarray.q13mp) v(xdut.xcore.xarray.q13pm)
-+ v(xdut.xcore.xarray.q13pp) v(xdut.xcore.xarray.q14mm) v(xdut.xcore.xarray.q14mp)
-+ v(xdut.xcore.xarray.q14pm) v(xdut.xcore.xarray.q14pp) v(xdut.xcore.xarray.q15mm)
-+ v(xdut.xcore.xarray.q15mp) v(xdut.xcore.xarray.q15pm) v(xdut.xcore.xarray.q15pp) v(AVDD) v(DVDD)
-+ v(IREF) v(PD) v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.iu1) v(xdut.xcore.iu2)
-+ v(xdut.xcore.iu3) v(xdut.xcore.iu4) v(xdut.xcore.iu5) v(xdut.xcore.iu6) v(xdut.xcore.iu7)
-+ v(xdut.xcore.iu8) v(xdut.xcore.iu9) v(xdut.xcore.iu10) v(xdut.xcore.iu11) v(xdut.xcore.iu12)
-+ v(xdut.xcore.iu13) v(xdut.xcore.iu14) v(xdut.xcore.iu15) v(xdut.xcore.ib0) v(xdut.xcore.ib1)
-+ v(xdut.xcore.ib2) v(xdut.xcore.ib3)
+.save v(xdut.xcore.xbias.cascref) v(xdut.xcore.xbias.clamp) v(xdut.xcore.xbias.copydrain)
++ v(xdut.xcore.xbias.dead) v(xdut.xcore.xbias.foota) v(xdut.xcore.xbias.footb)
++ v(xdut.xcore.xbias.footr) v(xdut.xcore.xbias.guard) v(xdut.xcore.xbias.guardb)
++ v(xdut.xcore.xbias.kick) v(xdut.xcore.xbias.lowa) v(xdut.xcore.xbias.lowb)
++ v(xdut.xcore.xbias.lowr) v(xdut.xcore.xbias.ncopy) v(xdut.xcore.xbias.nguard)
++ v(xdut.xcore.xbias.nku) v(xdut.xcore.xbias.nls) v(xdut.xcore.xbias.npass) v(xdut.xcore.xbias.nref)
++ v(xdut.xcore.xbias.nsh1) v(xdut.xcore.xbias.nsh2) v(xdut.xcore.xbias.ntop)
++ v(xdut.xcore.xbias.nyl1) v(xdut.xcore.xbias.nyl2) v(xdut.xcore.xbias.pass)
++ v(xdut.xcore.xbias.pd_b) v(xdut.xcore.xbias.release) v(xdut.xcore.xbias.shield)
++ v(xdut.xcore.xbias.sleep) v(xdut.xcore.xbias.wake) v(xdut.xcore.xarray.b0mp)
++ v(xdut.xcore.xarray.b1mm) v(xdut.xcore.xarray.b1pp) v(xdut.xcore.xarray.b2mm)
++ v(xdut.xcore.xarray.b2mp) v(xdut.xcore.xarray.b2pm) v(xdut.xcore.xarray.b2pp)
++ v(xdut.xcore.xarray.b3mm1) v(xdut.xcore.xarray.b3mm2) v(xdut.xcore.xarray.b3mp1)
++ v(xdut.xcore.xarray.b3mp2) v(xdut.xcore.xarray.b3pm1) v(xdut.xcore.xarray.b3pm2)
++ v(xdut.xcore.xarray.b3pp1) v(xdut.xcore.xarray.b3pp2) v(xdut.xcore.xarray.q01mm)
++ v(xdut.xcore.xarray.q01mp) v(xdut.xcore.xarray.q01pm) v(xdut.xcore.xarray.q01pp)
++ v(xdut.xcore.xarray.q02mm) v(xdut.xcore.xarray.q02mp) v(xdut.xcore.xarray.q02pm)
++ v(xdut.xcore.xarray.q02pp) v(xdut.xcore.xarray.q03mm) v(xdut.xcore.xarray.q03mp)
++ v(xdut.xcore.xarray.q03pm) v(xdut.xcore.xarray.q03pp) v(xdut.xcore.xarray.q04mm)
++ v(xdut.xcore.xarray.q04mp) v(xdut.xcore.xarray.q04pm) v(xdut.xcore.xarray.q04pp)
++ v(xdut.xcore.xarray.q05mm) v(xdut.xcore.xarray.q05mp) v(xdut.xcore.xarray.q05pm)
++ v(xdut.xcore.xarray.q05pp) v(xdut.xcore.xarray.q06mm) v(xdut.xcore.xarray.q06mp)
++ v(xdut.xcore.xarray.q06pm) v(xdut.xcore.xarray.q06pp) v(xdut.xcore.xarray.q07mm)
++ v(xdut.xcore.xarray.q07mp) v(xdut.xcore.xarray.q07pm) v(xdut.xcore.xarray.q07pp)
++ v(xdut.xcore.xarray.q08mm) v(xdut.xcore.xarray.q08mp) v(xdut.xcore.xarray.q08pm)
++ v(xdut.xcore.xarray.q08pp) v(xdut.xcore.xarray.q09mm) v(xdut.xcore.xarray.q09mp)
++ v(xdut.xcore.xarray.q09pm) v(xdut.xcore.xarray.q09pp) v(xdut.xcore.xarray.q10mm)
++ v(xdut.xcore.xarray.q10mp) v(xdut.xcore.xarray.q10pm) v(xdut.xcore.xarray.q10pp)
++ v(xdut.xcore.xarray.q11mm) v(xdut.xcore.xarray.q11mp) v(xdut.xcore.xarray.q11pm)
++ v(xdut.xcore.xarray.q11pp) v(xdut.xcore.xarray.q12mm) v(xdut.xcore.xarray.q12mp)
++ v(xdut.xcore.xarray.q12pm) v(xdut.xcore.xarray.q12pp) v(xdut.xcore.xarray.q13mm)
++ v(xdut.xcore.xarray.q13mp) v(xdut.xcore.xarray.q13pm) v(xdut.xcore.xarray.q13pp)
++ v(xdut.xcore.xarray.q14mm) v(xdut.xcore.xarray.q14mp) v(xdut.xcore.xarray.q14pm)
++ v(xdut.xcore.xarray.q14pp) v(xdut.xcore.xarray.q15mm) v(xdut.xcore.xarray.q15mp)
++ v(xdut.xcore.xarray.q15pm) v(xdut.xcore.xarray.q15pp) v(AVDD) v(DVDD) v(IREF) v(PD)
++ v(xdut.xcore.vbp) v(xdut.xcore.vbc) v(xdut.xcore.iu1) v(xdut.xcore.iu2) v(xdut.xcore.iu3)
++ v(xdut.xcore.iu4) v(xdut.xcore.iu5) v(xdut.xcore.iu6) v(xdut.xcore.iu7) v(xdut.xcore.iu8)
++ v(xdut.xcore.iu9) v(xdut.xcore.iu10) v(xdut.xcore.iu11) v(xdut.xcore.iu12) v(xdut.xcore.iu13)
++ v(xdut.xcore.iu14) v(xdut.xcore.iu15) v(xdut.xcore.ib0) v(xdut.xcore.ib1) v(xdut.xcore.ib2)
++ v(xdut.xcore.ib3)
 
 .tran 10p {tstop + hold} 0 0.5n
 

@@ -14,10 +14,11 @@ from fogs import oxide  # noqa: E402
 BLOCKS = ["fogs_bias", "fogs_array", "fogs_switch"]
 ELEMENTS = [f"iu{k}" for k in range(1, 16)] + [f"ib{bit}" for bit in range(4)]
 AGREEMENT_V = 0.01
+START_TEMPERATURE = 27.0
 
 # name: (DVDD on, PD high)
 STATES = {"running": (1, 0), "powerdown": (1, 1), "absent": (0, 0)}
-STARTS = {"low": 0, "high": 1}
+STARTS = ("low", "high")
 
 # the bench's copy of the cascode-gate diode of fogs_bias, whose current it reports in power-down
 DIODE = "w=2.8u l=2u"
@@ -27,14 +28,14 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, temperature, start):
     switch_gates = " ".join(f"gp{name}" for name in range(1, 16)) + " gpb0 gpb1 gpb2 gpb3"
     switch_gates += " " + " ".join(f"gn{name}" for name in range(1, 16)) + " gnb0 gnb1 gnb2 gnb3"
     lines = [
         "fogs settled state: bias, array and switches running, in power-down and without DVDD",
         f".include {header}",
         f".include {netlist}",
-        ".param dvdd_on=1 pd_high=0 start=0",
+        ".param dvdd_on=1 pd_high=0",
         "",
         "* supplies, PD and the outside reference sink",
         "va avdd 0 {vdd}",
@@ -60,25 +61,53 @@ def deck_text(header, netlist):
         "emon nmon 0 vbc 0 1",
         f"xmondio nmon nmon avdd avdd sg13_hv_pmos {DIODE}",
         "",
-        "* leakage-set nodes from both ends of the supply",
-        ".nodeset " + " ".join(f"v({node})={{start*vdd}}" for node in leakage_nodes()),
-        "",
-        ".control",
-        "set num_threads=1",
     ]
+
+    # The high start puts the element lines at the switch wells' supply and the nodes between
+    # source and cascode at AVDD. The low start puts both at VSS, and VBP and VBC at mid-supply,
+    # because from VSS the self-biased reference fails gmin and source stepping at typical.
+    level = {"low": ("0", "0"), "high": ("{dvdd}", "{vdd}")}[start]
+    lines += [
+        ".nodeset " + " ".join(f"v({node})={level[0]}" for node in ELEMENTS),
+        ".nodeset " + " ".join(f"v(xarray.{node})={level[1]}" for node in cell_nodes(netlist)),
+    ]
+    if start == "low":
+        lines += [".nodeset v(vbp)={vdd/2} v(vbc)={vdd/2}"]
+    lines += [".control", "set num_threads=1"]
     for state, (dvdd_on, pd_high) in STATES.items():
-        for start, level in STARTS.items():
-            lines += [
-                f"alterparam dvdd_on={dvdd_on}",
-                f"alterparam pd_high={pd_high}",
-                f"alterparam start={level}",
-                "reset",
-                f"echo operating point {state} {start}",
-                "op",
-                f"write settled_{state}_{start}.raw",
-            ]
+        lines += [
+            f"alterparam dvdd_on={dvdd_on}",
+            f"alterparam pd_high={pd_high}",
+            "reset",
+            f"echo operating point {state} {start}",
+            analysis(temperature),
+            f"write settled_{state}_{start}.raw",
+        ]
     lines += ["echo operating points done", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# From zero, Newton, gmin and source stepping all fail for the running bias at ff and -40 C, so
+# every state is solved at 27 C first and carried to the corner's temperature as the second
+# point of a temperature sweep, which starts from the first.
+def analysis(temperature):
+    if abs(temperature - START_TEMPERATURE) < 1e-9:
+        return "op"
+    return f"dc temp {START_TEMPERATURE:g} {temperature:g} {temperature - START_TEMPERATURE:g}"
+
+
+def cell_nodes(netlist):
+    """Internal nets of the array's devices, the nodes between source and cascode."""
+    text = Path(netlist).read_text().lower()
+    body = text[text.index(".subckt fogs_array"):]
+    body = body[:body.index(".ends")]
+    ports = set(body.splitlines()[0].split()[2:])
+    nets = set()
+    for line in body.splitlines()[1:]:
+        fields = line.split()
+        if fields and fields[0].startswith("x") and "sg13_hv_pmos" in fields:
+            nets.update(fields[1:5])
+    return sorted(nets - ports)
 
 
 def leakage_nodes():
@@ -90,16 +119,22 @@ def array_nodes(devices):
                    for node in (device.drain, device.source)} - {"avdd"})
 
 
-def run_ngspice(folder, deck):
-    path = folder / "settled.sp"
+def last_point(waves):
+    return {name: values[-1:] for name, values in waves.items()}
+
+
+def run_ngspice(folder, deck, start):
+    path = folder / f"settled_{start}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "settled.log").write_text(log)
+    # one stream, line-buffered, so every note of the simulator follows the state that it belongs to
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log = done.stdout
+    (folder / f"settled_{start}.log").write_text(log)
     problems = [line for line in log.splitlines()
                 if re.search(r"^\s*(Error|Fatal)\b|error:|simulation\(s\) aborted|no such vector", line, re.I)]
     if done.returncode or problems or "operating points done" not in log:
-        raise BenchError(f"ngspice failed in {folder}/settled.log: {(problems or ['exit code %d' % done.returncode])[0]}")
+        raise BenchError(f"ngspice failed in {folder}/settled_{start}.log: {(problems or ['exit code %d' % done.returncode])[0]}")
     return log
 
 
@@ -120,19 +155,19 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = deck_text(header, netlist)
-    log = run_ngspice(folder, deck)
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    for start in STARTS:
+        log = run_ngspice(folder, deck_text(header, netlist, temperature, start), start)
+        bad = fallbacks(log)
+        if bad:
+            raise BenchError(f"operating point fell back to a transient from zero: {', '.join(bad)}")
 
-    bad = fallbacks(log)
-    if bad:
-        raise BenchError(f"operating point fell back to a transient from zero: {', '.join(bad)}")
-
-    devices = oxide.devices(folder / "settled.sp", BLOCKS)
+    devices = oxide.devices(folder / "settled_low.sp", BLOCKS)
     compared = leakage_nodes() + array_nodes(devices)
     worst = {}
     points = {}
     for state in STATES:
-        waves = {start: oxide.read_raw(folder / f"settled_{state}_{start}.raw") for start in STARTS}
+        waves = {start: last_point(oxide.read_raw(folder / f"settled_{state}_{start}.raw")) for start in STARTS}
         points[state] = waves["low"]
 
         # both starts must reach one operating point

@@ -93,8 +93,9 @@ set cascode_margin = $&cascode_margin
 
 save i(va) i(vmeasp) i(vd) i(vmeasb) i(vmeasi) v(pd)
 * every net of the bias, the array and the switches, for the gate-oxide figures of fogs.oxide
-save v(xbias.dead) v(xbias.kick) v(xbias.lowa) v(xbias.lowb) v(xbias.lowr) v(xbias.ncopy)
-+ v(xbias.ndc1) v(xbias.ndc2) v(xbias.ndp1) v(xbias.ndp2) v(xbias.nku) v(xbias.nls) v(xbias.npass)
+save v(xbias.cascref) v(xbias.clamp) v(xbias.copydrain) v(xbias.dead) v(xbias.foota) v(xbias.footb)
++ v(xbias.footr) v(xbias.guard) v(xbias.guardb) v(xbias.kick) v(xbias.lowa) v(xbias.lowb)
++ v(xbias.lowr) v(xbias.ncopy) v(xbias.nguard) v(xbias.nku) v(xbias.nls) v(xbias.npass)
 + v(xbias.nref) v(xbias.nsh1) v(xbias.nsh2) v(xbias.ntop) v(xbias.nyl1) v(xbias.nyl2) v(xbias.pass)
 + v(xbias.pd_b) v(xbias.release) v(xbias.shield) v(xbias.sleep) v(xbias.wake) v(xarray.b0mp)
 + v(xarray.b1mm) v(xarray.b1pp) v(xarray.b2mm) v(xarray.b2mp) v(xarray.b2pm) v(xarray.b2pp)
