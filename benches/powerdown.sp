@@ -165,10 +165,10 @@ let wake_peak = vecmax(i(vsensep)*awake)
 let wake_overshoot_pct = 100*(wake_peak/final - 1)
 echo wake_overshoot_pct = $&wake_overshoot_pct
 
-* gate pairs: the entry code latched before power-down and held through it, then 255
-* once the clock stops, and at the end
+* gate pairs: the entry code held from the first falling edge in power-down, where an open
+* clock would latch the encoder's code 0, to the PD fall, then 255 once the clock stops, and at the end
 let check_at = vector(4)
-let check_at[0] = pd_rise - 0.5e-9
+let check_at[0] = (warmup + 0.5)*period + 0.5e-9
 let check_at[1] = pd_fall - 0.5e-9
 let check_at[2] = (warmup + length(codes))*period
 let check_at[3] = stop - 1e-9
