@@ -192,19 +192,21 @@ The AVDD current in operation includes the array's 4 mA and the 50 uA of IREF.
 
 When PD falls, release rises within a few nanoseconds and lets VBP go. VBP then falls with IREF alone through xls, and VBC, which nothing holds, falls from its clamp level through xst and the copy branch, so VBC is released no later than VBP.
 
-The testbench benches/powerdown.sp runs the whole circuit with the encoder acting (harness of fogs_dac). It clocks two periods with PD low, so every flip-flop has latched code 0, then ten periods with PD high while CLK runs at 200 MHz and D toggles between 0 and 255 every period. PD falls while CLK is low with code 255 applied, the clock runs four more periods until 255 is latched, and CLK is then held low for 1.2 us while the bias settles. Its figures are:
+The testbench benches/powerdown.sp runs the whole circuit with the encoder acting (harness of fogs_dac), with IREF sunk by an NMOS mirror. It clocks two periods with PD low, so every flip-flop has latched code 90, then ten periods with PD high while CLK runs at 200 MHz and D toggles between 0 and 255 every period. PD falls while CLK is low with code 255 applied, the clock runs four more periods until 255 is latched, and CLK is then held low for 1.2 us while the bias settles. Its figures are:
 
 - powerdown_current_ua, the mean of the AVDD and DVDD currents over the last six of the ten power-down periods, with both parts (powerdown_avdd_ua, powerdown_dvdd_ua). The first four periods hold the entry, where VBP is pulled up and the array current dies away.
 - wake_up_us, from the PD fall at the pin to the last instant at which the IOUTP load current is outside 0.5 LSB of its final value, the mean over the last 20 ns. It prints 99 if the final value is more than 10 % from 4 mA or moved by more than 0.1 LSB over the last 120 ns.
-- hv_vgs_run_v and hv_vgs_powerdown_v, the largest gate-source voltage of every hv device of fogs_bias, the array sources and six array cascodes, outside and inside power-down. The source is the diffusion that acts as source, the lower one of an NMOS and the higher one of a PMOS.
-- gate_faults, the gate pairs not within 10 % of their rails before PD rises, before PD falls, after the last clock and at the end.
+- wake_overshoot_pct, the largest IOUTP load current after the PD fall against the final current.
+- iref_min_v, the lowest voltage of the IREF pin over the run.
+- hv_gate_run_v and hv_gate_powerdown_v, the largest voltage from the gate to either diffusion of every hv device of fogs_bias and fogs_array, outside and inside power-down, printed by fogs.oxide from the testbench's raw file.
+- gate_faults, the gate pairs not within 10 % of their rails or not steering their code: 90 after the first falling edge in power-down and before PD falls, 255 after the last clock and at the end.
 
 The parameter dvdd_absent=1 holds DVDD at 0 V for the whole run, and the testbench then prints the currents and the voltages alone. The encoder is RTL in the co-simulation and draws no current, so its power-down current is the flow's own figure.
 
 Settled states
 --------------
 
-The settled states are DC operating points of fogs_bias, the extracted fogs_array and fogs_switch at AVDD 3.6 V and DVDD 1.32 V, with the switch gates at code 255 through 2 kohm, each output into 75 ohm and the 50 uA sink as an NMOS mirror (scratch decks that are not kept). Each state was solved twice, once from starting values near AVDD and once near VSS on the element lines, the nodes between source and cascode, ncopy and VBC. Power-down has PD at DVDD, and DVDD absent has DVDD and PD at 0 V. The gate figures are the largest voltage from the gate to either diffusion over every hv and every lv device of the three blocks.
+The settled states are DC operating points of fogs_bias, the extracted fogs_array and fogs_switch at AVDD 3.6 V and DVDD 1.32 V, with the switch gates at code 255 through 2 kohm, each output into 75 ohm and the 50 uA sink as an NMOS mirror. The table below was made with scratch decks at eleven process and temperature combinations, each state solved twice, once from starting values near AVDD and once near VSS on the element lines and the nodes between source and cascode. The testbench benches/settled.py makes the same operating points at the three corners of CI at -40 and 125 C (rows oxide_settled_hv and oxide_settled_lv). Power-down has PD at DVDD, and DVDD absent has DVDD and PD at 0 V. The gate figures are the largest voltage from the gate to either diffusion over every hv and every lv device of the three blocks.
 
 =======  ======  ======  ========  =====  ======  ======  ======  =====
 Process  T (C)   guard   VBC (V)   xdio   hv run  hv PD   hv off  lv
@@ -230,13 +232,15 @@ A 10 us power-up with AVDD and IREF up, PD low and DVDD held at 0 V ends in powe
 Measured figures
 ----------------
 
-All figures come from the schematic of fogs_bias and fogs_switch and the extracted fogs_array with the testbench benches/startup.sp. It powers bias, array and switches at code 255, with the switch gates driven through 2 kohm and each output into 75 ohm and 2 pF. It runs four orders with 0.3 us ramps, AVDD before DVDD and DVDD before AVDD, each with IREF before and after AVDD, first with PD low and then with PD high from the DVDD ramp on. The last supply is final at 1.2 us. With PD low the load current is compared with the converged operating point of the same corner, and with PD high the run ends at 2 us. Each run was made with ``signoff sim signoff/fogs.toml startup --corner CORNER --out FOLDER`` (typical, slow, fast), with the testbench's probes of the detector's former diode nodes taken out.
+All figures come from the schematic of fogs_bias and fogs_switch and the extracted fogs_array with the testbench benches/startup.sp. It powers bias, array and switches at code 255, with the switch gates driven through 2 kohm and each output into 75 ohm and 2 pF. It runs four orders with 0.3 us ramps, AVDD before DVDD and DVDD before AVDD, each with IREF before and after AVDD, first with PD low and then with PD high from the DVDD ramp on. The last supply is final at 1.2 us. With PD low the load current is compared with the converged operating point of the same corner, and with PD high the run ends at 2 us. Each run was made with ``signoff sim signoff/fogs.toml startup --corner CORNER --out FOLDER`` (typical, slow, fast), before the testbench gained its DVDD-absent power-up and fogs.oxide; the gate figures are from the testbench as committed.
 
 =========================  ========  ========  ========  ===========
 Figure                     Typical   Slow      Fast      Limit
 =========================  ========  ========  ========  ===========
 startup.time_us            0.311     0.387     0.231     5 at most
-startup.lv_max_v           1.20      1.08      1.32      1.65 at most
+startup.hv_gate_v          2.79      2.56      3.06      3.3 at most
+startup.lv_gate_v          1.20      1.08      1.32      1.65 at most
+AVDD, DVDD absent (uA)     0.24      0.15      0.44      10 at most
 startup.powerdown_off_ua   0.70      0.87      0.70
 startup.dvdd_reverse_ma    0.0060    0.0046    0.0064
 startup.bias_ua            103.5     98.7      108.6     200 at most
@@ -245,11 +249,11 @@ startup.cascode_margin_v   1.157     0.662     1.583     0.2 at least
 IOUTP at the op (mA)       3.998     3.961     4.019
 =========================  ========  ========  ========  ===========
 
-startup.time_us runs from the last supply reaching its final value to the last instant at which the IOUTP load current is outside 1 % of full scale, over the runs with PD low. A run that ends outside the band prints 99. In the order with DVDD last the bias waits in power-down until DVDD is up, so that order takes as long as a wake-up. startup.lv_max_v covers gate to source and drain to source of all 38 switches, and their gates, sources and drains against their wells on DVDD. startup.powerdown_off_ua is the larger of the IOUTP current and the mean bias current over the last 0.4 us of the runs with PD high. startup.dvdd_reverse_ma is the largest current into DVDD, which the switch sources push through their wells while DVDD is below them.
+startup.time_us runs from the last supply reaching its final value to the last instant at which the IOUTP load current is outside 1 % of full scale, over the runs with PD low. A run that ends outside the band prints 99. In the order with DVDD last the bias waits in power-down until DVDD is up, so that order takes as long as a wake-up. startup.hv_gate_v and startup.lv_gate_v are the largest voltage from the gate to either diffusion of every hv and every lv device of the three blocks over all nine power-ups, printed by fogs.oxide. startup.dvdd_absent_current_ua is the AVDD current over the last 0.2 us of a tenth power-up of 10 us with DVDD held at 0 V and PD low. startup.powerdown_off_ua is the larger of the IOUTP current and the mean bias current over the last 0.4 us of the runs with PD high. startup.dvdd_reverse_ma is the largest current into DVDD, which the switch sources push through their wells while DVDD is below them.
 
 The gate against both diffusions of every hv and lv device of the three blocks, over the same eight power-ups at the fast corner (AVDD 3.6 V), stays at or below 3.06 V on hv devices (AVDD less shield on xrs, xlpa and xlpb) and 1.32 V on lv devices. VBC stays at least 0.7 V below AVDD once AVDD is up in the power-ups with PD high, held by the VBC clamp.
 
-The powerdown testbench gave these figures, each from ``signoff sim signoff/fogs.toml powerdown --corner CORNER --out FOLDER``, with the testbench's probes of the detector's former diode nodes taken out. wake_peak_ma is the largest IOUTP load current after the PD fall, and wake_overshoot_pct its excess over the final current. The hv gate figures of this testbench take the gate against the source only and are replaced by the settled states and the power-ups above.
+The powerdown testbench gave these figures, each from ``signoff sim signoff/fogs.toml powerdown --corner CORNER --out FOLDER``, first with an earlier copy of the testbench that entered from code 0 (wake_peak_ma and the currents), then with the testbench as committed (gate figures, 2.83, 2.61 and 3.08 V at typical, slow and fast, and the currents within 0.1 uA of the table). wake_peak_ma is the largest IOUTP load current after the PD fall.
 
 ==============================  ========  ========  ========  ===========
 Figure                          Typical   Slow      Fast      Limit

@@ -299,3 +299,73 @@ Last reading of the plan
      - A capacitance-only extraction makes the clock arrival spread zero for any spine.
      - The driver's own configuration extracts with resistance.
      - Not built yet (pending key fogs_driver_layout).
+
+Review of the power-down release and of the mended plan
+-------------------------------------------------------
+
+The figures in this table come from ``signoff sim`` runs of the reworked bias at the three corners of CI (schematic bias, switches and drivers, extracted array), made before the closing run, and are repeated by every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - critical
+     - At AVDD 3.6 V the array cascodes had 3.50 to 3.60 V from gate to drain in power-down, xst, xlnb, xnm and xcopy 3.46 to 3.60 V, and the off pull-downs xrn, xrnd, xlna and xlnd 3.60 V while running, while the rows measured the gate against the source side only (3.11 V).
+     - fogs.oxide takes every gate against both diffusions for every device of the named blocks, from the simulated netlist and the testbench's raw file. fogs_bias holds VBC one xdio drop below AVDD in power-down, stacks an NMOS protection device on guard under every PMOS protection device, and protects xcopy with xcp.
+     - Rows startup_hv_gate (3.06 V at fast), startup_lv_device (1.32 V), powerdown_hv_gate_run and powerdown_hv_gate_asleep (3.07 and 3.08 V at fast), oxide_settled_hv (3.18 V at fast and 125 C) and oxide_settled_lv (1.32 V); tests/test_oxide.py.
+   * - V2
+     - major
+     - CI took 165 CPU-minutes and 27.3 minutes on a clean clone against 75 and 15.
+     - The timing slice and the model's sine only where a row reads them, one DC sweep for the whole linearity session, reltol 1e-3 in the function, step, glitch, power and fullscale testbenches, and redundant operating points removed, each shown on one netlist to move its figures by less than a tenth of their margin.
+     - /usr/bin/time around .ci/run in the closing run (README, Run time), and the run_time row of signoff/pending while the budget is missed.
+   * - V3
+     - minor
+     - The datasheet said that the flip-flops keep code 0 in power-down, which only the testbench's entry from code 0 made true.
+     - The datasheet says that they keep the code latched before entry. The powerdown testbench enters from code 90.
+     - Row powerdown_gates: the gate pairs must steer code 90 from the first falling edge in power-down to the PD fall, then 255.
+   * - V4
+     - minor
+     - ``make spectrum`` and the power-down crossings Q1 to Q5 were run on an older bias.
+     - Both rerun on the reworked bias.
+     - doc/corners.rst (Power-down) and doc/model.rst (Spectrum), each with its command and CPU time.
+   * - V5
+     - minor
+     - At wake-up at slow the output overshot to 5.6 mA, 40 % over full scale, because VBC started at AVDD.
+     - VBC starts one xdio drop below AVDD, so the reference cascode conducts as soon as VBP falls. The powerdown testbench prints wake_overshoot_pct.
+     - powerdown testbench: 0.15, 0.14 and 0.11 % at typical, slow and fast.
+   * - V6
+     - minor
+     - An ideal 50 uA sink pulled the momentarily open IREF pin to -0.56 V at slow.
+     - The clocked testbenches with the encoder sink IREF through an NMOS mirror, as the startup testbench does, and the powerdown testbench prints the lowest pin voltage (iref_min_v).
+     - powerdown testbench: -0.074, -0.064 and -0.083 V at typical, slow and fast.
+   * - X1
+     - major
+     - xcopy had VBP (AVDD) on its gate and ncopy near VSS on its drain in power-down.
+     - xcp between xcopy and ncopy, gate on guard, in a well of its own, so the drain of xcopy stays below 2.43 V (1.92 V at ss and 125 C) and xcopy stays saturated at slow.
+     - Row oxide_settled_hv; startup row at every corner.
+   * - X2
+     - major
+     - VBC had only a narrow window in power-down, and left to leakage it settled 0.2 to 0.3 V below AVDD.
+     - The VBC clamp (xcr, xcm, xcq, xcl) holds VBC one xdio drop below AVDD with a defined current of 58 to 94 nA through xdio.
+     - settled testbench: powerdown_avdd_less_vbc_v 0.47 to 0.77 V and powerdown_diode_ua 0.057 to 0.094 uA over the six runs of CI; row oxide_settled_hv.
+   * - X3
+     - major
+     - The NMOS protection devices needed a reference present in every state, and no CI run held DVDD absent for long.
+     - guard, from a long PMOS diode into two NMOS diodes on AVDD, 1.0 to 1.5 V in every state. The startup testbench holds DVDD at 0 V for 10 us.
+     - Rows dvdd_absent_current (0.15 to 0.44 uA) and dvdd_reverse (0.0045 to 0.0064 mA), and the gate rows over that power-up.
+   * - X4
+     - major
+     - The three linearity levers alone could not reach 75 CPU-minutes.
+     - The transient testbenches' tolerances and redundant operating points are levers too, each shown not to move its figures; a budget still missed stays pending with its attempts.
+     - README, Run time.
+   * - X5
+     - major
+     - An operating point that falls back to a transient from zero keeps unsettled leakage nodes, and ff at 125 C was not a corner of CI.
+     - The settled testbench fails on that fallback, solves every state from two starts that must agree within 10 mV, and runs at -40 and 125 C at every corner with AVDD at 3.6 V.
+     - Rows oxide_settled_hv and oxide_settled_lv; the starts agreed within 0.001 mV in the six runs of CI.

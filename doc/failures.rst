@@ -117,3 +117,36 @@ The model's first latched code was unknown
 ------------------------------------------
 
 The encoder's awake flag has no reset, so in the model's own testbenches the first code that the model registered was X. Every generated model testbench now starts with two periods of code 0, which clock the flag before the first measured code.
+
+Every analysis of the linearity session started with gmin stepping
+------------------------------------------------------------------
+
+ngspice begins every operating point and DC sweep from junction initial values, and from there Newton does not converge on the array's source-cascode nodes together with VBP, VBC and the IREF pin, so each of the six analyses of a session cost as much as about 40 continued points at typical. A bisection of starting values on one draw at typical found the nodes: leaving out the 331 source-cascode nodes, or only VBP, VBC and IREF, brought gmin stepping back, while leaving out the bias's own internal nodes did not. Every state of the session is now one point of a single DC sweep of a step index, so a run starts from scratch once. The 10 mV probe is two points of the same sweep, driven by a node shift, because its own analysis fell through to a transient operating point at typical and read 2.7 nA off the true value. One draw at typical (sample 8) still falls back to a transient operating point at its first point, which is the all-off state and feeds no row.
+
+The settled-state testbench did not converge from zero
+------------------------------------------------------
+
+At AVDD 3.6 V the running bias failed Newton, gmin stepping and source stepping from zero at ff and -40 C and at typical, and ngspice fell back to a transient from zero, which the testbench refuses. Starting values on VBP and VBC alone helped at one corner and not at the next. Every state is now solved at 27 C and carried to the corner's temperature as the second point of a temperature sweep, the low start holds VBP and VBC at mid-supply, and the two starts run in sessions of their own, so that every note of the simulator is read against the state that it belongs to.
+
+The powerdown gate pairs were checked before the entry code had settled
+-----------------------------------------------------------------------
+
+With power-down entered from code 90 instead of 0, the gate pairs were first checked 0.5 ns before the PD rise, only 0.55 ns after the falling edge that latches the entry code, and at the slow corner the slow rising edge of the low-crossing drivers had not reached 90 % of DVDD (gate_faults 7). The first check is now 0.5 ns after the first falling edge in power-down, where a clock that is not gated would latch the encoder's code 0.
+
+Power-down current at the slow corner
+-------------------------------------
+
+Once VBC is no longer pulled to AVDD in power-down, it rises from its running level (0.46 V at slow) to its clamp level one xdio drop below AVDD through xdio itself, which takes about 2 us at slow. The powerdown testbench averages the current over 20 to 50 ns after the PD rise, so the row powerdown_current holds that recharge. The settled power-down current is 0.27 to 0.45 uA from AVDD at every corner (settled operating points of fogs_bias). The attempts, each from ``signoff sim signoff/fogs.toml powerdown --corner slow`` on the bias of that attempt:
+
+=======  ========================================================================================  ==============================
+Attempt  Change                                                                                    powerdown_current at slow
+=======  ========================================================================================  ==============================
+1        VBC clamp, guard from a pA diode chain, NMOS protection, protection of xcopy              not run: guard came up too late
+2, 3     a stiffer guard and an extra guard current while running                                  not run: the running operating point fell back to a transient at some corners
+4        guard from one long PMOS diode, the committed topology without ncopy pull-down            11.81 uA
+5        a fast NMOS lift of VBC at entry                                                          30.6 uA, the lift fought the clamp
+6        larger NMOS protection devices, ncopy pull-down and the clamp capacitor                   9.96 uA, but the startup testbench stopped at fast on a failed operating point
+7        guardb on the gate of xlgb (committed)                                                    13.30 uA, 13.21 uA in a second run
+=======  ========================================================================================  ==============================
+
+Charging VBC fast at entry would need a pull-up that stops short of the clamp level without a static current against it. The row stands on signoff/pending with 13.2 uA.

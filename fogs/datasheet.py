@@ -18,6 +18,7 @@ SOURCES = {
     "glitch": "extracted array, schematic bias, switches and drivers",
     "power": "extracted array, schematic bias, switches and drivers",
     "startup": "extracted array, schematic bias, switches and drivers",
+    "settled": "extracted array, schematic bias and switches, AVDD 3.6 V, worst of -40 and 125 C",
     "powerdown": "extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim",
     "linearity": "extracted array, schematic bias and switches",
     "array": "extracted array, schematic bias and switches",

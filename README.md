@@ -95,7 +95,7 @@ Every analog block is one hand-written SPICE subcircuit under spice/. fogs_array
 | fogs_driver | master-slave flip-flops on the falling clock edge with low-crossing output drivers, one dummy element, one clock buffer chain gated by a latch and NAND that take PD while CLK is low | sg13_lv_nmos, sg13_lv_pmos |
 | fogs_switch | differential PMOS current switches in saturation, minimum length, n-wells on DVDD so that body effect keeps the on switch saturated at ff and 125 C | sg13_lv_pmos |
 | fogs_array | cascoded PMOS unit-source array: 60 quarter-cells, 15 binary units, one active dummy and a ring of 68 dummies, drawn as 18 x 18 slots | sg13_hv_pmos |
-| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, uncascoded copy branch and a start-up pull-down on VBC; for power-down an hv level shifter from DVDD to AVDD with protection devices on a shield reference, a DVDD detector, pull-ups on VBP and VBC, a cut of the reference branch and a tie of IREF to VSS | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
+| fogs_bias | wide-swing (Sooch) cascode PMOS current mirror, cascode gate from a diode sized for the source's Vsd with body effect, protected uncascoded copy branch and a start-up pull-down on VBC; for power-down an hv level shifter from DVDD to AVDD, stacked protection (PMOS devices on the shield reference, NMOS devices on the guard reference under each of them), a DVDD detector, a pull-up on VBP, a clamp that holds VBC one diode drop below AVDD, a cut of the reference branch and a tie of IREF to VSS | sg13_hv_pmos, sg13_hv_nmos, cap_cmim |
 | fogs_core | bias, array, switches and drivers wired, with estimated wire loads between them | |
 | fogs_dac (spice/fogs_dac.spice) | fogs_core with the encoder acting through d_cosim and kit output buffers, for the clocked testbenches | |
 
@@ -121,7 +121,7 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 | AVDD | supply | 3.0 to 3.6 V | sources, bias |
 | DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
 | VSS | ground | 0 V | one ground for both supplies |
-| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS |
+| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS, and between -0.083 V and VSS in power-down with an NMOS mirror as the sink |
 | D[7:0] | input | DVDD levels | code, registered on the CLK rise |
 | CLK | input | DVDD levels, 200 MHz | sample clock |
 | RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
