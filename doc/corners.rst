@@ -160,38 +160,40 @@ S9   ``signoff sim signoff/fogs_array.toml array --corner typical -j 1``        
 Power-down
 ----------
 
-The powerdown testbench (fogs_bias, Power-down) was run by hand at the two crossings of the first table that bear most on it, and with DVDD held at 0 V while AVDD is up, where the DVDD detector alone must hold the bias in power-down. ``--at dvdd_absent=1`` holds DVDD, PD and CLK at 0 V for the whole run, and the testbench then prints the AVDD and DVDD currents over the same window (absent_avdd_ua, absent_dvdd_ua) and the largest hv gate-source voltage of the run (hv_vgs_absent_v). Nothing is clocked and nothing wakes in that case, so the rows wake_up and powerdown_current get no value from these runs, and signoff reports them as not measured. All runs simulate the extracted array (capacitance only) with the schematics of the other blocks and the encoder in Icarus. They were made before the diode chain on the gate of the reference cut was added to fogs_bias (Design failures), which draws a few nA while PD is low and nothing in power-down, and were not repeated after it. The three corners of CI run the testbench with the chain in every CI run.
+The powerdown testbench (fogs_bias, Power-down) was run by hand on the reworked bias at the two crossings of the first table that bear most on it, and with DVDD held at 0 V while AVDD is up, where the DVDD detector alone must hold the bias in power-down. ``--at dvdd_absent=1`` holds DVDD, PD and CLK at 0 V for the whole run, and the testbench then prints the AVDD and DVDD currents over the same window (absent_avdd_ua, absent_dvdd_ua) and the gate figures of fogs.oxide, whose split into run and power-down then follows the PD source alone. Nothing is clocked and nothing wakes in that case, so the rows wake_up, powerdown_current and powerdown_gates get no value from these runs, and signoff reports them as not measured. All runs simulate the extracted array (capacitance only) with the schematics of the other blocks and the encoder in Icarus. The time of each run is from its run folder, with up to seven other runs on the machine.
 
-===  ====================================================================================  =======
-Run  Command                                                                               CPU (s)
-===  ====================================================================================  =======
-Q1   ``signoff sim signoff/fogs.toml powerdown --corner slow --at temp=-40``               201
+===  ====================================================================================  ========
+Run  Command                                                                               Time (s)
+===  ====================================================================================  ========
+Q1   ``signoff sim signoff/fogs.toml powerdown --corner slow --at temp=-40``               386
 Q2   ``signoff sim signoff/fogs.toml powerdown --corner fast --at temp=125 --at vdd=3.0``
-     ``--at dvdd=1.08``                                                                    154
-Q3   ``signoff sim signoff/fogs.toml powerdown --corner fast --at dvdd_absent=1``          64
+     ``--at dvdd=1.08``                                                                    206
+Q3   ``signoff sim signoff/fogs.toml powerdown --corner fast --at dvdd_absent=1``          109
 Q4   ``signoff sim signoff/fogs.toml powerdown --corner typical --at vdd=3.6``
-     ``--at dvdd_absent=1``                                                                95
+     ``--at dvdd_absent=1``                                                                116
 Q5   ``signoff sim signoff/fogs.toml powerdown --corner slow --at vdd=3.6``
-     ``--at dvdd_absent=1``                                                                98
-===  ====================================================================================  =======
+     ``--at dvdd_absent=1``                                                                131
+===  ====================================================================================  ========
 
 ==============================  =========  =============  ==============  ==============  ==============  ==============
 Figure                          Limit      Slow and cold  Fast and hot,   DVDD absent,    DVDD absent,    DVDD absent,
                                                           low supply      fast, 3.6 V     typical, 3.6 V  slow, 3.6 V
                                            (Q1)           (Q2)            (Q3)            (Q4)            (Q5)
 ==============================  =========  =============  ==============  ==============  ==============  ==============
-powerdown.wake_up_us            1 us       0.576          0.590
-powerdown.powerdown_current_ua  10 uA      4.04           6.56
-powerdown.powerdown_avdd_ua                3.37           4.02            0.0073          0.0072          0.024
-powerdown.powerdown_dvdd_ua                0.67           2.54            0.0000006       0.0000018       -0.0004
-powerdown.hv_vgs_run_v          3.3 V      2.58           2.66
-powerdown.hv_vgs_powerdown_v    3.3 V      2.61           2.68            3.06            3.08            3.15
+powerdown.wake_up_us            1 us       0.410          0.429
+powerdown.wake_overshoot_pct               0.20           0.13
+powerdown.powerdown_current_ua  10 uA      3375           11.3
+powerdown.powerdown_avdd_ua                3373           8.47            0.44            0.33            0.30
+powerdown.powerdown_dvdd_ua                2.02           2.80            0.0000019       0.0000020       -0.00054
+powerdown.hv_gate_run_v         3.3 V      3.00           2.63            3.06            3.08            3.15
+powerdown.hv_gate_powerdown_v   3.3 V      3.13           2.63            3.06            3.08            3.15
+powerdown.iref_min_v                       -0.055         -0.075          0.000           0.000           0.000
 powerdown.gate_faults           0          0              0
 ==============================  =========  =============  ==============  ==============  ==============  ==============
 
-In the three runs with DVDD absent the currents are absent_avdd_ua and absent_dvdd_ua and the voltage is hv_vgs_absent_v. The AVDD current stays below 25 nA, so the bias and the array are off, and no current flows into the dead DVDD.
+In the three runs with DVDD absent the currents are absent_avdd_ua and absent_dvdd_ua. The AVDD current stays below 0.5 uA, so the bias and the array are off, and no current flows into the dead DVDD.
 
-The largest hv gate-source voltage is that of the shifter's protection devices, AVDD less the shield reference, and in a long power-down that of the gate-line switches xupp and xupc, whose gate release creeps down to about shield. shield is lowest with fast transistors at 125 C. A DC operating point of fogs_bias with the array there (ff, 125 C, AVDD 3.6 V, a scratch deck that is not kept) gave shield 0.43 V and release 0.42 V in power-down, which leaves 3.17 V on the protection devices and 3.18 V on the switches, and the same deck gave 3.15 V on the switches for ss at 125 C and 3.6 V. That crossing was not run with the powerdown testbench, whose 1.2 us runs end before release has settled. A second diode in the shield reference would add about 0.4 V of margin, at the cost of the switches' drive and so of a slower entry at slow.
+Both clocked crossings miss the power-down current. At fast, 125 C and the low supplies (Q2) the window of 20 to 50 ns after the PD rise holds the recharge of VBC through xdio, as at the slow corner of CI. At slow and -40 C (Q1) the level shifter flips only 35 to 45 ns after the PD rise, because PD drives the stacked pull-down of wake with barely a threshold at DVDD 1.08 V, so VBP reaches AVDD at the end of the window and the array draws its full current through it. Power-down is reached, the gate figures hold and wake-up meets its row, but the entry is far slower than the four periods that the testbench allows. A stronger pull-down with a weaker latch mended Q1 (14.7 uA) and broke the startup and settled testbenches elsewhere (Design failures), so the case stands on signoff/pending as powerdown_slow_cold.
 
 Long mismatch run
 -----------------

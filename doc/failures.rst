@@ -150,3 +150,8 @@ Attempt  Change                                                                 
 =======  ========================================================================================  ==============================
 
 Charging VBC fast at entry would need a pull-up that stops short of the clamp level without a static current against it. The row stands on signoff/pending with 13.2 uA.
+
+The level shifter entered power-down late at slow and -40 C
+-----------------------------------------------------------
+
+With NMOS protection stacked on every pull-down of the level shifter, PD at DVDD 1.08 V drives xlna with barely a threshold at ss and -40 C, and wake fell so slowly against xlsa that sleep rose 35 to 45 ns after the PD rise. The powerdown testbench at that crossing (Q1 of the corner crossings) read 3375 uA over the power-down window. A four times wider xlna, a three times wider xlga and xlsa at 2 um instead of 1 um brought Q1 to 14.7 uA, but with that shifter the startup testbench stopped at fast on a timestep too small at the sink's mirror node, the settled testbench fell back to a transient operating point at slow, and the power-down current at the slow corner of CI rose from 13.2 to 16.7 uA. The change was not kept, and the case stands on signoff/pending.
