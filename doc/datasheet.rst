@@ -111,7 +111,7 @@ Every hv gate stays within 3.3 V and every lv gate within 1.65 V of both its dif
 Results
 -------
 
-The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures, the timing above and the plots below come from one run of ``.ci/run`` in a fresh clone of commit 4d65896 (``make test``), whose last step, ``make datasheet``, wrote this table and the plots from that run's folder build/signoff.
+The table lists every row of sign-off at every corner with its limit. Where a row draws mismatch, the figure is the worst of its 8 seeds. "Extracted array" means that fogs_array was simulated from its drawn layout, extracted with capacitance only, and the other blocks from their schematics with estimated wire loads. "Model" means the real-number model model/fogs_dac.sv in Icarus with parameters from the linearity testbench of the same corner and seed. The figures, the timing above and the plots below come from one run of ``.ci/run`` in a fresh clone of commit be94240 (``make test``), whose last step, ``make datasheet``, wrote this table and the plots from that run's folder build/signoff.
 
 .. include:: datasheet_results.inc
 

@@ -77,7 +77,7 @@ Parameters from the linearity testbench
 
 The linearity testbench (benches/linearity.py, bench linearity of signoff/fogs.toml) makes the parameters in every run, so at every corner and on every mismatch sample, from the same extracted array, bias and switches as the sweep that gives the transistors' INL (Design review of the architecture, R2).
 
-The currents and conductances come from the DC session of the run. Each element is measured alone with IOUTP at two load offsets, 0 and 0.3 V, as the points of two DC sweeps of the solo index that run down from every element off to T1, so that each point starts from the last solution. G_k is the drop of its IOUTP current over the rise of the IOUTP voltage between the two, so it includes whatever the other, idle switches add at that node. I_k is the solution of 19 linear equations in which the settled model reproduces each element's measured differential step from code 0 of the sweep. An element whose switch steers nothing therefore gets no current.
+The currents and conductances come from the DC session of the run, one DC sweep of a step index whose points are every state of the session in turn, so that each point starts from the last solution and the run starts from scratch only once. Each element is measured alone with IOUTP at two load offsets, 0 and 0.3 V, first running down from every element off to T1 and then back up at 0.3 V, followed by the 256 codes and the row-column order. G_k is the drop of its IOUTP current over the rise of the IOUTP voltage between the two, so it includes whatever the other, idle switches add at that node. I_k is the solution of 19 linear equations in which the settled model reproduces each element's measured differential step from code 0 of the sweep. An element whose switch steers nothing therefore gets no current.
 
 Timing slice
 ~~~~~~~~~~~~

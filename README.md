@@ -29,24 +29,24 @@ The encoder registers the code on the rising edge of CLK and decodes the upper n
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a fresh clone of commit 4d65896 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml side by side). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function, step and powerdown the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
+Every figure below comes from one run of `.ci/run` in a fresh clone of commit be94240 with ../shared beside it and an empty HOME (`make test`, whose `signoff run` covers signoff/fogs.toml and signoff/fogs_array.toml side by side). fogs_array is simulated from its extracted layout (capacitance only), fogs_bias, fogs_switch and fogs_driver from their schematics with the estimated wire loads of fogs_core, and the kit's output buffers from the kit's netlist. In function, step and powerdown the encoder acts as RTL in Icarus through d_cosim. The model rows come from the model with parameters that the linearity testbench made on the same corner and seed. Where a row draws mismatch, the figure is the worst of its 8 seeds. The rows oxide_settled_hv and oxide_settled_lv run at AVDD 3.6 V at -40 and 125 C at every corner, and the figure is the worse of the two. The encoder rows run at no corner and stand under Typical. The same table, with the plots, is in doc/datasheet.rst.
 
 | Row | Figure | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|---|
-| function_typical | function.error_lsb | at most 0.5 LSB | 0.008146 |  |  | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| function | function.error_lsb | at most 0.5 LSB | 0.008146 | 0.006396 | 0.01123 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| inl | linearity.inl_lsb, worst of 8 seeds | at most 0.7 LSB | 0.1427 | 0.1243 | 0.1601 | extracted array, schematic bias and switches |
-| dnl | linearity.dnl_lsb, worst of 8 seeds | at most 0.5 LSB | 0.1365 | 0.1153 | 0.1561 | extracted array, schematic bias and switches |
+| function_typical | function.error_lsb | at most 0.5 LSB | 0.008547 |  |  | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| function | function.error_lsb | at most 0.5 LSB | 0.008547 | 0.006306 | 0.01126 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| inl | linearity.inl_lsb, worst of 8 seeds | at most 0.7 LSB | 0.1772 | 0.1475 | 0.2055 | extracted array, schematic bias and switches |
+| dnl | linearity.dnl_lsb, worst of 8 seeds | at most 0.5 LSB | 0.13 | 0.1082 | 0.1503 | extracted array, schematic bias and switches |
 | inl_gradient | linearity.inl_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
 | inl_gradient_rowcol (stretch) | linearity.inl_rowcol_lsb | printed | 0.1887 | 0.1532 | 0.2215 | extracted array, schematic bias and switches |
-| model_inl | linearity.model_inl_error_lsb, worst of 8 seeds | at most 0.15 LSB | 5.186e-06 | 7.317e-06 | 5.305e-06 | model against the extracted array, same draw |
-| sfdr | linearity.model_sfdr_dbc, worst of 8 seeds | at least 50 dBc |  | 67.98 |  | model, parameters from the extracted array |
-| sfdr_stretch (stretch) | linearity.model_sfdr_dbc, worst of 8 seeds | at least 56 dBc |  | 67.98 |  | model, parameters from the extracted array |
+| model_inl | linearity.model_inl_error_lsb, worst of 8 seeds | at most 0.15 LSB | 4.359e-06 | 6.264e-06 | 4.394e-06 | model against the extracted array, same draw |
+| sfdr | linearity.model_sfdr_dbc, worst of 8 seeds | at least 50 dBc |  | 67.94 |  | model, parameters from the extracted array |
+| sfdr_stretch (stretch) | linearity.model_sfdr_dbc, worst of 8 seeds | at least 56 dBc |  | 67.94 |  | model, parameters from the extracted array |
 | full_scale | fullscale.current_ma | 3.88 to 4.12 mA | 4.007 | 4.006 | 4.009 | extracted array, schematic bias, switches and drivers |
-| settling | step.settling_ns | at most 4 ns | 1.187 | 1.257 | 1.147 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| glitch (stretch) | glitch.area_pvs | at most 5 pV*s | 0.2455 | 0.2517 | 0.2359 | extracted array, schematic bias, switches and drivers |
+| settling | step.settling_ns | at most 4 ns | 1.177 | 1.257 | 1.137 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| glitch (stretch) | glitch.area_pvs | at most 5 pV*s | 0.2312 | 0.2383 | 0.2119 | extracted array, schematic bias, switches and drivers |
 | power | power.total_mw | at most 35 mW | 14.01 |  |  | extracted array, schematic bias, switches and drivers |
-| startup | startup.time_us | at most 5 us | 0.4217 | 0.568 | 0.2525 | extracted array, schematic bias, switches and drivers |
+| startup | startup.time_us | at most 5 us | 0.3113 | 0.3869 | 0.2311 | extracted array, schematic bias, switches and drivers |
 | encoder_bench | encoder.failures | at most 0 | 0 |  |  | encoder RTL and model in Icarus |
 | flow_violations | flow.violations | at most 0 | 0 |  |  | encoder after the stock flow, slow and fast Liberty |
 | setup_slack | flow.setup_slack_ns | at least 0 ns | 0.6314 |  |  | encoder after the stock flow, slow and fast Liberty |
@@ -56,34 +56,41 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit 4d
 | step_gates | step.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | glitch_gates | glitch.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers |
 | power_gates | power.gate_faults | at most 0 | 0 |  |  | extracted array, schematic bias, switches and drivers |
-| element_self_check | linearity.element_check | at most 0.0001 | 9.58e-09 | 6.38e-09 | 1.28e-08 | extracted array, schematic bias and switches |
-| gradient_sensitivity | linearity.sensitivity_error_pct | -0.5 to 0.5 % | -0.03181 | -0.02206 | -0.04254 | extracted array, schematic bias and switches |
-| source_margin | linearity.source_margin_v | at least 0.2 V | 0.5851 | 0.6574 | 0.54 | extracted array, schematic bias and switches |
-| cascode_margin | linearity.cascode_margin_v | at least 0.2 V | 1.315 | 0.8 | 1.769 | extracted array, schematic bias and switches |
-| model_settling | linearity.model_settling_error_pct | at most 10 % | 2.361 | 1.359 | 2.514 | model against fogs_core on transistors, extracted array |
+| element_self_check | linearity.element_check | at most 0.0001 | 9.58e-09 | 4.79e-09 | 1.28e-08 | extracted array, schematic bias and switches |
+| gradient_sensitivity | linearity.sensitivity_error_pct | -0.5 to 0.5 % | -0.03184 | -0.02209 | -0.04257 | extracted array, schematic bias and switches |
+| source_margin | linearity.source_margin_v | at least 0.2 V | 0.5814 | 0.6538 | 0.5369 | extracted array, schematic bias and switches |
+| cascode_margin | linearity.cascode_margin_v | at least 0.2 V | 1.319 | 0.8038 | 1.772 | extracted array, schematic bias and switches |
+| model_settling | linearity.model_settling_error_pct | at most 10 % | 2.361 | 1.358 | 2.513 | model against fogs_core on transistors, extracted array |
 | sfdr_no_mismatch | linearity.model_sfdr_dbc | at least 50 dBc |  | 68.01 |  | model, parameters from the extracted array |
-| model_glitch | linearity.model_glitch_error_pvs | at most 0.1 pV*s | 0.05777 | 0.06115 | 0.05353 | model against fogs_core on transistors, extracted array |
+| model_glitch | linearity.model_glitch_error_pvs | at most 0.1 pV*s | 0.05777 | 0.06115 | 0.05357 | model against fogs_core on transistors, extracted array |
 | function_encoder | function.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | step_encoder | step.encoder_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | encoder_powerdown | flow.encoder_powerdown_ua | at most 10 uA | 2.804 |  |  | encoder after the stock flow, slow and fast Liberty |
 | switch_margin | fullscale.switch_margin_v | at least 0.05 V | 0.1831 | 0.1673 | 0.1822 | extracted array, schematic bias, switches and drivers |
-| startup_hv_gate | startup.hv_vgs_max_v | at most 3.3 V | 2.78 | 2.549 | 3.054 | extracted array, schematic bias, switches and drivers |
-| startup_lv_device | startup.lv_max_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias, switches and drivers |
-| wake_up | powerdown.wake_up_us | at most 1 us | 0.568 | 0.7016 | 0.4672 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| powerdown_current | powerdown.powerdown_current_ua | at most 10 uA | 3.748 | 6.207 | 3.142 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| powerdown_hv_gate_run | powerdown.hv_vgs_run_v | at most 3.3 V | 2.854 | 2.645 | 3.095 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
-| powerdown_hv_gate_asleep | powerdown.hv_vgs_powerdown_v | at most 3.3 V | 2.876 | 2.667 | 3.11 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| startup_hv_gate | startup.hv_gate_v | at most 3.3 V | 2.793 | 2.561 | 3.058 | extracted array, schematic bias, switches and drivers |
+| startup_lv_device | startup.lv_gate_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias, switches and drivers |
+| dvdd_absent_current | startup.dvdd_absent_current_ua | at most 10 uA | 0.2389 | 0.151 | 0.4395 | extracted array, schematic bias, switches and drivers |
+| dvdd_reverse | startup.dvdd_reverse_ma | at most 0.05 mA | 0.005968 | 0.00455 | 0.006439 | extracted array, schematic bias, switches and drivers |
+| wake_up | powerdown.wake_up_us | at most 1 us | 0.4112 | 0.496 | 0.3579 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_current | powerdown.powerdown_current_ua | at most 10 uA | 5.824 | 13.21 | 5.206 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_hv_gate_run | powerdown.hv_gate_run_v | at most 3.3 V | 2.827 | 2.615 | 3.067 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_hv_gate_asleep | powerdown.hv_gate_powerdown_v | at most 3.3 V | 2.829 | 2.614 | 3.078 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| powerdown_gates | powerdown.gate_faults | at most 0 | 0 | 0 | 0 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| oxide_settled_hv | settled.hv_gate_v | at most 3.3 V | 3.164 | 3.147 | 3.181 | extracted array, schematic bias and switches, AVDD 3.6 V, worst of -40 and 125 C |
+| oxide_settled_lv | settled.lv_gate_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias and switches, AVDD 3.6 V, worst of -40 and 125 C |
 | array_inl_gradient | array.inl_gradient_lsb | at most 0.2 LSB | 0.0496 | 0.04028 | 0.05824 | extracted array, schematic bias and switches |
 
-Both verdicts of that run are SIGNOFF PASS. signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient. signoff/pending lists what is not built yet (the drawing of fogs_switch, fogs_driver and fogs_bias, the repairs of the array, L1 to L5 of the design review, and the move of the circuit faults into layout scripts, P2) and the run-time budget, which this change misses (Run time).
+signoff/fogs.toml stands SIGNOFF OPEN in that run, and signoff/fogs_array.toml SIGNOFF PASS. The one open row is powerdown_current at the slow corner (13.2 uA against 10 uA): its window of 20 to 50 ns after the PD rise holds the recharge of VBC from its running level to its power-down level, which takes about 2 us at slow, while the settled power-down current is 0.3 to 0.5 uA. It stands on signoff/pending with its six attempts (doc/failures.rst). signoff/fogs_array.toml judges the drawn array alone: DRC with the kit's KLayout deck (zero errors), LVS against spice/fogs_array.spice (matched), capacitance extraction, and array_inl_gradient. signoff/pending also lists what is not built yet (the drawing of fogs_switch, fogs_driver and fogs_bias, the repairs of the array, L1 to L5 of the design review, and the move of the circuit faults into layout scripts, P2), the power-down entry at slow and -40 C, where the level shifter flips 35 to 45 ns after the PD rise (doc/corners.rst), and the run-time budget, which this change misses (Run time).
 
-The rows power and powerdown_current count the transistor-level blocks, because the encoder is RTL in the co-simulation. With the routed encoder's own figures from report_power (encoder_power_mw 0.428 mW with the power testbench's activity, encoder_powerdown_ua 2.80 uA, the larger of the slow and fast Liberty), the macrocell draws 14.44 mW at typical and 9.0 uA in power-down at the worst corner.
+The rows power and powerdown_current count the transistor-level blocks, because the encoder is RTL in the co-simulation. With the routed encoder's own figures from report_power (encoder_power_mw 0.428 mW with the power testbench's activity, encoder_powerdown_ua 2.80 uA, the larger of the slow and fast Liberty), the macrocell draws 14.44 mW at typical and 16.0 uA in power-down at the worst corner of that window.
 
-Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails. function and step also count every encoder output that is not at the rails of its code at a latching edge (rows function_encoder and step_encoder).
+Every gate figure (startup_hv_gate, startup_lv_device, powerdown_hv_gate_run, powerdown_hv_gate_asleep, oxide_settled_hv, oxide_settled_lv) is the largest voltage from a gate to either of its diffusions, over every hv or lv device of the transistor-level blocks in the testbench, printed by fogs/oxide.py from the simulated netlist and the testbench's raw file. The settled testbench (benches/settled.py) takes the operating points of bias, array and switches running, in power-down and with DVDD absent, each from two starts that must agree within 10 mV, and fails where ngspice falls back to a transient operating point.
+
+Every testbench that holds flip-flops starts from a converged operating point, clocks them twice before it measures, and reports the gate pairs that are not within 10 % of their rails. The powerdown testbench enters power-down from code 90 and also requires the pairs to steer that code from the first falling edge in power-down to the PD fall (row powerdown_gates). function and step also count every encoder output that is not at the rails of its code at a latching edge (rows function_encoder and step_encoder).
 
 The configurations carry five planted faults, and every one is caught in that run: a reference branch drawn at 3 unit widths (full_scale), a driver output wired to the wrong gate line (fullscale_gates), R[-1] of the encoder tied to 0 (encoder_bench), both switches of the 8 LSB pair drained onto IOUTP (sfdr_no_mismatch, the model's SFDR at slow without mismatch, which reruns one linearity session where the row sfdr would rerun eight), and a wiring slip in the layout script that drains one quarter-cell of unary source 7 onto the line of source 8 (array_inl_gradient, and LVS).
 
-The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical, before the power-down change), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
+The output noise at full scale is an estimate from `.noise` on the static circuit (3.52 nV/sqrt(Hz) differential at 10 MHz at typical, before the power-down change), because ngspice has no periodic noise analysis. The corner crossings outside CI (doc/corners.rst) meet every row of the testbenches run there except the power-down current at the two clocked power-down crossings. At ff and 125 C the switch wells on DVDD keep the on switch's threshold 58 mV above the full-scale output.
 
 ## Blocks
 
@@ -139,27 +146,52 @@ The tests build what is generated and check it against the committed copies, dra
 
     make test
 
-`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists what is not met yet. One testbench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png, `make cosim` compiles the encoder for d_cosim, `make datasheet` rewrites doc/datasheet_results.inc, doc/datasheet_yield.inc and the plots under doc/plots from the last run in build/signoff, `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc, and `make spectrum` runs the whole circuit and the model on a 256-sample sine at the typical corner outside CI (benches/spectrum.sp, benches/spectrum.py, benches/spectrum.toml) and redraws doc/plots/model_spectrum.png. `flow/run.sh` runs the encoder's flow alone into build/flow.
+`signoff` is a tool that this project needs and does not contain. It judges every figure against the locked rows of the specification, over corners and mismatch. Its verdict is its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on signoff/pending, which lists what is not met yet. One testbench can be run at one corner with `make bench BENCH=step CORNER=slow`. `make layout` writes build/layout/fogs_array.gds and checks the positions read back from it, `make array-plot` redraws doc/plots/fogs_array.png, `make cosim` compiles the encoder for d_cosim, `make datasheet` rewrites doc/datasheet_results.inc, doc/datasheet_yield.inc and the plots under doc/plots from the last run in build/signoff, `make montecarlo` runs the linearity testbench over 64 seeds at the typical and the slow corner outside CI and rewrites doc/montecarlo.inc, and `make spectrum` runs the whole circuit and the model on a 256-sample sine at the typical corner outside CI (benches/spectrum.sp, benches/spectrum.py, benches/spectrum.toml) and redraws doc/plots/model_spectrum.png. `make runtime` prints the time of every run of the last signoff run from build/signoff. `flow/run.sh` runs the encoder's flow alone into build/flow.
 
 Needed on the machine: ngspice with the kit's OSDI models and XSPICE's d_cosim for Icarus, Icarus Verilog, yosys and OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the IHP SG13G2 kit in $PDK_ROOT, KLayout's Python module ($PYTHON_EXE, or the klayout package), Python 3 and GNU make. .ci/run installs numpy, pytest, klayout and matplotlib into a virtual environment under build/venv and puts it first on PATH, so it works with an externally managed python3 and an empty HOME.
 
 ## Run time
 
-CPU time of one run of each testbench, from `/usr/bin/time` around `signoff sim signoff/fogs.toml BENCH --corner slow` (typical for power), on this 8-core machine with other runs beside it, as the last column says. A run costs more while the machine is full, as it is in CI, so the CPU in CI is taken from the whole run below, not from this table.
+Time of every run in the closing run above, from `make runtime` (fogs/runtime.py), which takes each run folder under build/signoff from its command line, written as the run starts, to the last file that it wrote. It is wall time, so it equals a run's CPU time only while no more runs than cores share the machine: two configurations run side by side, each with up to eight runs, and `make spectrum` ran beside the whole closing run on one core.
 
-| Testbench | Runs in CI | CPU for one run | Measured with |
+| Configuration | Runs | Each (s) | Sum (s) |
 |---|---|---|---|
-| linearity without mismatch (DC session, 19-element timing slice, transient of fogs_core and the model on it, the model's ramp, and the sine at slow) | 3, and 1 for the fault switch_lsb_drained | about 170 s at slow, 192 s at typical and 193 s at fast | `--corner slow --samples 2 -j 3` (299 s for this run and two with mismatch), `--corner typical` and `--corner fast` with `--samples 0`, side by side |
-| linearity with mismatch (DC session, timing slice, the model's ramp, and the sine at slow) | 24 | about 65 s at slow and fast; at typical 1550 s for the nine runs of `--corner typical --samples 8 -j 8`, up to three times a clean run for the draws whose first operating point falls back to gmin stepping (Design failures) | as the column before says |
-| function (32 codes, whole circuit with the encoder) | 3 | 268 s | one other run beside it |
-| fullscale, step, glitch (3 to 7 periods) | 3 each, and 6 more fullscale for two faults | 23, 61 and 58 s | before the power-down change, two at a time |
-| power (22 periods, typical) | 1 | 167 s | before the power-down change, two at a time |
-| startup (eight 2 to 7.2 us power-ups, PD low and high) | 3 | 79 s | by itself |
-| powerdown (16 clocked periods and 1.2 us with CLK held) | 3 | 138 s | by itself; 180 s with five other runs beside it |
-| encoder (Icarus, 2767 checks) | 1, and 1 for the fault encoder_low_row | 48 s | by itself |
-| flow (stock flow, timing, and power from two VCD files) | 1 | 74 s | by itself |
-| array (gradient-alone sweeps of the extracted array) and its DRC, LVS and extraction | 3, and 3 for the fault array_drain_slip | not timed alone in this change | |
+| fogs: linearity with mismatch | 24 | 53 to 171 | 2456 |
+| fogs: function | 3 | 359 to 372 | 1091 |
+| fogs: linearity | 3 | 278 to 311 | 887 |
+| fogs: powerdown | 3 | 246 to 262 | 762 |
+| fogs: startup | 3 | 209 to 251 | 692 |
+| fogs: settled | 6 | 74 to 104 | 557 |
+| fogs_array: array | 3 | 78 to 150 | 322 |
+| fogs: step | 3 | 70 to 75 | 215 |
+| fogs: fault switch_lsb_drained | 1 | 213 | 213 |
+| fogs_array: fault array_drain_slip | 1 | 202 | 202 |
+| fogs: glitch | 3 | 56 to 70 | 187 |
+| fogs: power | 1 | 186 | 186 |
+| fogs: flow | 1 | 128 | 128 |
+| fogs: encoder | 1 | 91 | 91 |
+| fogs: fault encoder_low_row | 1 | 78 | 78 |
+| fogs: fullscale | 3 | 22 to 24 | 69 |
+| fogs: fault reference_three_units | 1 | 58 | 58 |
+| fogs: fault driver_output_swapped | 1 | 53 | 53 |
+| all runs | 62 | | 8247 |
 
-The linearity testbench takes every element alone from two DC sweeps of the solo index instead of 38 operating points, each of which had started from scratch with gmin stepping. On one netlist (commit 545048f, before any new device, because every new device shifts the mismatch draws of the instances after it) the old and the new testbench gave, at the three corners without mismatch and on CI's sample 1, the same inl, dnl and inl_gradient to all printed digits and model_inl within 4e-8 LSB, for 559 s of CPU time for the nine runs against 1092 s (`signoff sim signoff/fogs.toml linearity --corner typical,slow,fast --samples 2 -j 2` in a clone of each). The power-down logic of fogs_bias then made the DC sessions at typical and fast four times as long, which the order of the session's analyses and a diode chain in the bias mended for every run without mismatch and most with it (Design failures).
+The whole of `.ci/run` in that run took 7112 s of user and 70 s of system CPU time, 119.7 CPU-minutes, and 21.4 minutes of wall time on this 8-core machine (558 % of one core), from `/usr/bin/time -v` around it. That is over the budget of 75 CPU-minutes and 15 minutes, so run_time stays on signoff/pending. The two-core wall time of a clean clone was not measured for this change.
 
-The whole of `.ci/run` in the run of commit 4d65896 above took 8111 s of user and 79 s of system CPU time, 136.5 CPU-minutes, and 22.3 minutes of wall time on this 8-core machine (612 % of one core), from `/usr/bin/time -v` around it. That is over the budget of 75 CPU-minutes and 15 minutes that this step of the plan sets, and the budget stands on signoff/pending. An earlier closing run of the same change (commit e210849, with starting values for the bias in the linearity session) took 116.8 CPU-minutes and 19.8 minutes and failed one mismatch draw at typical. Most of the time is the linearity testbench, 28 runs with the 19-element timing slice and, without mismatch, the transient of fogs_core. Four of its eight draws at typical (seeds 3, 5, 7 and 8) fall back to gmin and source stepping in their first operating point and take up to three times a clean run, which is the power-down logic of fogs_bias and its DC solution (Design failures). The powerdown testbench (three runs of about 140 s) and the startup testbench with its PD-high power-ups are new. The two configurations run side by side, so the array configuration and the faults overlap the rows.
+| Attempt | Closing run | CPU | Wall | What changed |
+|---|---|---|---|---|
+| 1 | 4d65896 | 136.5 CPU-min | 22.3 min | power-down, format and the model's timing added; linearity elements from two solo sweeps |
+| 2 | clean clone of 53de2ba | 165 CPU-min | 27.3 min | the same release on a clean clone (plan, Run time) |
+| 3 | be94240 | 119.7 CPU-min | 21.4 min | the levers below, with the settled testbench (557 s) and the DVDD-absent power-up (startup 692 s against about 585 s in the clean clone of attempt 2) added |
+
+The levers of attempt 3, each priced from `/usr/bin/time` around `signoff sim` on one netlist before and after, with other runs on the machine:
+
+| Lever | CPU before and after | Figures |
+|---|---|---|
+| linearity runs with mismatch leave out the 10 mV probe and the margins, and at typical and fast also the timing slice and the model's sine, which no row reads there | 96 to 66 s at typical and 105 to 56 s at fast, a run with mismatch | bit-identical, model_inl included |
+| the whole linearity session is one DC sweep of a step index, so only its first point starts from scratch (1 gmin start a run instead of 6 or more) | nine runs 1500 to 1000 CPU-s; without mismatch 326 to 208 s at typical, 283 to 188 s at slow, 329 to 205 s at fast | inl, dnl, inl_gradient and the row-column INL within 6.1e-8 LSB, model_inl within 4.6e-8 LSB, at the three corners without mismatch and on CI's samples 1 and 2 |
+| function at reltol 1e-3 | 343 to 191 s at typical | error_lsb within 3e-5 LSB (a tenth of the margin is 0.049) |
+| step, glitch and fullscale at reltol 1e-3; fullscale, glitch and power without the operating point that their transient computes again | step 86 to 60 s, glitch 92 to 61 s, fullscale 51 to 28 s, power 263 to 137 s at typical | settling within 0.01 ns, glitch within 0.024 pV*s, full scale within 0.1 uA, power within 3 uW, each under a tenth of its margin |
+| the switch fault's linearity run at slow without mismatch, shorter by the two levers above | about 283 to 199 s | still caught (sfdr_no_mismatch 37.9 dBc) |
+
+The agreement of the linearity session was shown with `signoff sim signoff/fogs.toml linearity --corner typical,slow,fast --samples 2 -j 3` and `signoff sim signoff/fogs_array.toml array -j 3` in a clone of 53de2ba and in the changed tree, with spice/ identical in both. The largest parts left are the 24 linearity runs with mismatch (their DC sessions, and the timing slice and sine at slow), function (three runs of about 6 minutes with the encoder acting), and the new power-down testbenches (powerdown, startup with its 10 us power-up without DVDD, and settled).
