@@ -217,17 +217,15 @@ In run L2 the conductances at typical came out at -7.5 nS an element (T1 -4.0 nS
 ``make spectrum``
 ~~~~~~~~~~~~~~~~~
 
-The three steps of ``make spectrum`` were run one at a time, with the model parameters of run L2 and the spectrum bench through ``signoff sim benches/spectrum.toml spectrum --corner typical``, then ``python3 benches/spectrum.py compare`` on its run folder. The transistors are those of the other runs (extracted array, schematic bias, switches, drivers and buffers), with the encoder's RTL in d_cosim. The run was made before the last change to the power-down logic of fogs_bias (the diode chain on the gate of the reference cut, Design failures), which idles while PD is low and draws a few nA, and it has not been run again since.
+``make spectrum`` was run on the reworked bias of commit be94240 (VBC clamp and stacked protection, Power-down in the fogs_bias document), with the model parameters of its own linearity run at typical without mismatch. The transistors are those of CI (extracted array, schematic bias, switches, drivers and buffers), with the encoder's RTL in d_cosim and IREF sunk by an NMOS mirror. Its comparison step stopped at the plot on a python without matplotlib, and was run again alone with ``python3 benches/spectrum.py compare`` and the same arguments in a virtual environment that has it.
 
 =========================  ===========  ======
 Figure                     Transistors  Model
 =========================  ===========  ======
 SFDR (dBc)                 61.29        60.91
-largest spur (bin)         99           99
-second spur (bin, dBc)     39, -61.89   5, -62.30
 =========================  ===========  ======
 
-The two SFDR figures lie 0.38 dB apart, within the 3 dB expected. Both are set by the quantisation of the 256-sample record, whose spurs near -61 dBc stand at the same bins in both spectra (doc/plots/model_spectrum.png), and the model's bins less the transistors' have their largest spur at -77 dBc. The deck has no encoder or gate-pair fault (encoder_faults 0, gate_faults 0) and a span of 8.014 mA. The spectrum bench took 2167 s of CPU time for 260 periods (8.3 s a period) and the comparison 2 s.
+The two SFDR figures lie 0.38 dB apart, within the 3 dB expected, and equal those of the run before the bias rework to the printed digits. Both are set by the quantisation of the 256-sample record, whose spurs near -61 dBc stand at the same bins in both spectra (doc/plots/model_spectrum.png), and the model's bins less the transistors' have their largest spur at -77.1 dBc. The deck has no encoder or gate-pair fault (encoder_faults 0, gate_faults 0) and a span of 7.996 mA. The spectrum bench took 3544 s in its run folder for 260 periods, with the closing CI run of the same commit on the machine beside it, the linearity run 214 s and the comparison 4 s of CPU time. The run before the bias rework took 2167 s of CPU time on a quieter machine.
 
 A short record of 16 samples and one cycle (``python3 benches/spectrum.py stimulus --samples 16 --cycles 1``) had been run first the same way and gave 54.45 and 55.15 dBc, for 174 s of CPU time. The committed stimulus is the full record.
 
