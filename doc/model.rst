@@ -217,7 +217,7 @@ In run L2 the conductances at typical came out at -7.5 nS an element (T1 -4.0 nS
 ``make spectrum``
 ~~~~~~~~~~~~~~~~~
 
-``make spectrum`` was run on the reworked bias of commit be94240 (VBC clamp and stacked protection, Power-down in the fogs_bias document), with the model parameters of its own linearity run at typical without mismatch. The transistors are those of CI (extracted array, schematic bias, switches, drivers and buffers), with the encoder's RTL in d_cosim and IREF sunk by an NMOS mirror. Its comparison step stopped at the plot on a python without matplotlib, and was run again alone with ``python3 benches/spectrum.py compare`` and the same arguments in a virtual environment that has it.
+``make spectrum`` was run on the reworked bias, spice/ as in commit be94240 (VBC clamp and stacked protection, Power-down in the fogs_bias document), with the model parameters of its own linearity run at typical without mismatch. The transistors are those of CI (extracted array, schematic bias, switches, drivers and buffers), with the encoder's RTL in d_cosim and IREF sunk by an NMOS mirror. Its comparison step stopped at the plot on a python without matplotlib, and was run again alone with ``python3 benches/spectrum.py compare`` and the same arguments in a virtual environment that has it.
 
 =========================  ===========  ======
 Figure                     Transistors  Model
