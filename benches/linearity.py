@@ -223,15 +223,21 @@ def deck_text(header, includes, rowcol_levels, probe, margins=None, elements=Tru
     return "\n".join(lines) + "\n"
 
 
-def split_session(folder, elements=True, rowcol=True, probe=False):
-    """Writes the element files and the code sweeps from the session's one sweep."""
-    points = session_points(elements, rowcol, probe)
-    path = Path(folder) / SESSION
+def read_columns(path, what):
+    """The header words and the numbers below them of a table that ngspice wrote."""
     try:
         header = path.read_text().splitlines()[0].split()
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, IndexError, ValueError) as error:
-        raise BenchError(f"cannot read the session's sweep in {path}: {error}") from None
+        raise BenchError(f"cannot read {what} in {path}: {error}") from None
+    return header, data
+
+
+def split_session(folder, elements=True, rowcol=True, probe=False):
+    """Writes the element files and the code sweeps from the session's one sweep."""
+    points = session_points(elements, rowcol, probe)
+    path = Path(folder) / SESSION
+    header, data = read_columns(path, "the session's sweep")
     if header != ["v-sweep", "difference", "positive"] or data.shape != (len(points), 3) or not np.all(np.isfinite(data)):
         raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, not {len(points)} steps "
                          f"with the difference and positive")
@@ -274,11 +280,7 @@ def read_elements(folder):
     currents, baseline = {}, None
     for name, offset in ((ELEMENTS_FIRST, 0.0), (ELEMENTS_SECOND, SECOND_OUTPUT_VOLTS)):
         path = Path(folder) / name
-        try:
-            header = path.read_text().splitlines()[0].split()
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-        except (OSError, IndexError, ValueError) as error:
-            raise BenchError(f"cannot read the element currents in {path}: {error}") from None
+        header, data = read_columns(path, "the element currents")
         if header != ["v-sweep", "difference", "positive"] or data.shape != (count, 3) or not np.all(np.isfinite(data)):
             raise BenchError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
                              f"not {count} rows of the solo index, difference and positive")
