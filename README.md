@@ -176,13 +176,13 @@ Time of every run in the closing run above, from `make runtime` (fogs/runtime.py
 | fogs: fault driver_output_swapped | 1 | 53 | 53 |
 | all runs | 62 | | 8247 |
 
-The whole of `.ci/run` in that run took 7112 s of user and 70 s of system CPU time, 119.7 CPU-minutes, and 21.4 minutes of wall time on this 8-core machine (558 % of one core), from `/usr/bin/time -v` around it. That is over the budget of 75 CPU-minutes and 15 minutes, so run_time stays on signoff/pending. The two-core wall time of a clean clone was not measured for this change.
+The whole of `.ci/run` in that run took 7112 s of user and 70 s of system CPU time, 119.7 CPU-minutes, and 21.4 minutes of wall time on this 8-core machine (558 % of one core), from `/usr/bin/time -v` around it. A second closing run, of commit b8874c3 (the same circuits and testbenches, with the linearity testbench's two table reads joined into one reader), with nothing else on the machine, took 6753 s of user and 77 s of system CPU time, 113.8 CPU-minutes, and 20.9 minutes (544 %), with the same verdicts and every fault caught. Both are over the budget of 75 CPU-minutes and 15 minutes, so run_time stays on signoff/pending. The two-core wall time of a clean clone was not measured for this change.
 
 | Attempt | Closing run | CPU | Wall | What changed |
 |---|---|---|---|---|
 | 1 | 4d65896 | 136.5 CPU-min | 22.3 min | power-down, format and the model's timing added; linearity elements from two solo sweeps |
 | 2 | clean clone of 53de2ba | 165 CPU-min | 27.3 min | the same release on a clean clone (plan, Run time) |
-| 3 | be94240 | 119.7 CPU-min | 21.4 min | the levers below, with the settled testbench (557 s) and the DVDD-absent power-up (startup 692 s against about 585 s in the clean clone of attempt 2) added |
+| 3 | be94240, b8874c3 | 119.7 and 113.8 CPU-min | 21.4 and 20.9 min | the levers below, with the settled testbench (557 s) and the DVDD-absent power-up (startup 692 s against about 585 s in the clean clone of attempt 2) added |
 
 The levers of attempt 3, each priced from `/usr/bin/time` around `signoff sim` on one netlist before and after, with other runs on the machine:
 
