@@ -28,7 +28,7 @@ power-down switches  xupp, xrp, xrs, xrg, xrn, xrnd, xti, xtid,          VBP to 
 
 The reference branch is a copy of one array unit scaled by 3.1875 (50 uA over 15.686 uA). Its current source xcs has 3.1875 unit widths at the unit length, and its cascode xcc is the array cascode scaled by the same ratio with its gate on VBC. The drain of xcc is VBP, so xcs sets its own gate voltage through the cascode (the Sooch connection). Because xcs sees the same source-drain voltage as every array unit, each unit carries IREF / 3.1875.
 
-IREF is drawn out of VBP through the diode-connected hv NMOS xls and the switch xcut into the IREF pin. A subcircuit cannot join two ports without an element between them, and none of the block's device types can act as a short, so the pin sits one NMOS gate-source drop below VBP, and about 10 mV lower for xcut. In normal operation xls carries exactly IREF and has no effect on VBP. At power-up it keeps VBP at least a gate drop above the pin, which limits the gate-source voltage of the array when the reference cascode is still off. The outside current sink must work with the pin at 0.74 V (slow corner) and must tolerate up to about 2.8 V while the block waits for IREF.
+IREF is drawn out of VBP through the diode-connected hv NMOS xls and the switch xcut into the IREF pin. A subcircuit cannot join two ports without an element between them, and none of the block's device types can act as a short, so the pin sits one NMOS gate-source drop below VBP, and about 10 mV lower for xcut. In normal operation xls carries exactly IREF and has no effect on VBP. At power-up it keeps VBP at least a gate drop above the pin, which limits the gate-source voltage of the array when the reference cascode is still off. The outside current sink must keep its current with the pin below 0.74 V, where slow transistors at -40 C put it, and must tolerate up to about 2.8 V while the block waits for IREF.
 
 VBC is the gate-drain node of the diode xdio, which is fed by a copy of IREF. The copy transistor xcopy has the size of xcs and its gate on VBP, and it has no cascode, so it conducts as soon as VBP falls, whatever VBC does (Design review of the architecture, R7). Its current passes the protection device xcp, whose gate is on guard and never on VBC, and the hv NMOS mirror xnd and xnm returns it and sinks it from VBC. xcp sits in a well of its own, so the drain of xcopy stays at guard plus one PMOS gate drop (1.63 to 2.43 V at AVDD 3.6 V over the settled corners, 1.92 V at ss and 125 C), and xcopy stays saturated at the slow corner, where VBP is 1.71 V.
 
@@ -67,7 +67,7 @@ Device  Type          Size                    Reason
 ======  ============  ======================  ============================================================
 xcs     sg13_hv_pmos  12.37u / 1.27u, ng=3    3.1875 unit widths at the unit length, fingers near 3.88 um
 xcc     sg13_hv_pmos  12.37u / 0.5u, ng=3     array cascode scaled by 3.1875
-xls     sg13_hv_nmos  40u / 1u, ng=4          wide, so the IREF pin stays at 0.74 V or more
+xls     sg13_hv_nmos  40u / 1u, ng=4          wide, so the IREF pin stays at 0.74 V at the slow corner
 xcut    sg13_hv_nmos  20u / 0.6u, ng=2        cuts xls from the pin in power-down, 10 mV at 50 uA
 xcopy   sg13_hv_pmos  12.37u / 1.27u, ng=3    same as xcs, so the copy carries about IREF
 xcp     sg13_hv_pmos  40u / 0.5u, ng=4        protection of xcopy on guard, own well, drain of xcopy below 2.4 V
@@ -267,6 +267,6 @@ powerdown.powerdown_dvdd_ua     0.75      1.09      0.88
 powerdown.gate_faults           0         0         0
 ==============================  ========  ========  ========  ===========
 
-The power-down current is the mean over 20 to 50 ns after the PD rise, and at slow it includes the recharge of VBC through xdio, which lifts the cascode gates from 0.46 V to their clamp level over about 2 us, so the slow corner misses its limit of 10 uA. The AVDD current in the settled power-down state is 0.3 to 0.5 uA (Settled states). The overshoot at wake-up is gone, because VBC starts one xdio drop below AVDD, so the reference cascode conducts as soon as VBP falls.
+The power-down current is the mean over 20 to 50 ns after the PD rise, and at slow it includes the recharge of VBC through xdio, which lifts the cascode gates from 0.46 V to their clamp level over about 2 us, so the slow corner misses its limit of 10 uA. The AVDD current in the settled power-down state is 0.3 to 0.5 uA (Settled states). After the ten periods of power-down of the testbench the overshoot at wake-up is at most 0.15 %. After a longer power-down VBC starts one xdio drop below AVDD and reaches its running level after VBP, and the output overshoots full scale by more.
 
 The runs at the corner crossings and with DVDD absent are recorded in the corner crossings document (Power-down).

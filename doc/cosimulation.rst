@@ -49,11 +49,13 @@ wire load     cparasitic of 10 fF on each of T1..T15 and B0..B3     the route fr
                                                                     gate line
 ============  ====================================================  ===============================================================
 
-The d_cosim instance runs build/cosim/fogs_encoder.vvp, which ``make cosim`` compiles with ``iverilog -g2012`` from rtl/fogs_encoder.sv and the wrapper benches/cosim/fogs_encoder_cosim.sv. The wrapper maps the two vectors onto the encoder's ports (pins[11:4] D, pins[3] RST_N, pins[2] PD, pins[1] FORMAT, pins[0] CLK). ``make cosim`` reads no kit files, so the wrapper also holds a behavioural stand-in for the kit's clock-gating cell sg13g2_lgcp_1, used in this simulation only: a latch open while CLK is low followed by an AND, as in the kit's own Verilog model. The encoder testbench and the flow's activity simulation use the kit's model itself. In a short Icarus run through reset, power-down, exit and a change of format, the encoder gave the same register contents and outputs with the stand-in as with the kit's model. The model names the file as $ROOT/build/cosim/fogs_encoder.vvp, and signoff copies it into each run's folder. ``make function``, ``make bench`` and ``make test`` build it first. Without the file signoff refuses the run ("sim_args: there is no file") and the testbench's rows are not measured. ngspice alone reports "Unable to open input file" and then hangs, so a hand-run deck needs the file too.
+The d_cosim instance runs build/cosim/fogs_encoder.vvp, which ``make cosim`` compiles with ``iverilog -g2012`` from rtl/fogs_encoder.sv and the wrapper benches/cosim/fogs_encoder_cosim.sv. The wrapper maps the two vectors onto the encoder's ports (pins[11:4] D, pins[3] RST_N, pins[2] PD, pins[1] FORMAT, pins[0] CLK). ``make cosim`` takes sg13g2_lgcp_1 from the kit's Verilog models (sg13g2_stdcell.v and sg13g2_udp.v), as the encoder testbench does. The model names the file as $ROOT/build/cosim/fogs_encoder.vvp, and signoff copies it into each run's folder. ``make function``, ``make bench`` and ``make test`` build it first. Without the file signoff refuses the run ("sim_args: there is no file") and the testbench's rows are not measured. ngspice alone reports "Unable to open input file" and then hangs, so a hand-run deck needs the file too.
 
 signoff supplies sg13g2_buf_1 from the kit's sg13g2_stdcell.spice, so the run reports it among the schematics. Earlier runs used sg13g2_buf_2, one size above the cell that the flow places (Design review, Review of the third release and of the plan for modes and drawn blocks, M5), and the first two tables under Results come from them.
 
 Icarus runs once in an ngspice session, so the testbenches run the transient alone and no separate ``op`` before it. A second analysis reports "This VVP simulation has already run and can not be reused" and runs without the encoder, with every output at 0. The transient's own operating point goes through the same steps as ``op`` and stops the run when it fails.
+
+The transient needs a largest step (50 ps in step, 200 ps in function, 0.5 ns in powerdown), because d_cosim cannot take ngspice back in time. Without one ngspice stops at the first full-scale step with "time reversal in Icarus Shim VPI" and then hangs.
 
 Any XSPICE device makes ngspice lower its truncation-error tolerance (trtol) from 7 to 1 for the whole circuit. Both testbenches set ``xtrtol`` to 7, the value that the other testbenches run with. With trtol at 1 the step testbench took 142 s of CPU at the slow corner instead of 98 s, and the function testbench 540 s instead of 354 s. Settling then came out 20 ps longer (1.257 against 1.237 ns) and function.error_lsb the same (0.0075).
 

@@ -104,7 +104,7 @@ With FORMAT low the code on D[7:0] is straight binary, 0 for the lowest output a
 
 PD high powers the macrocell down between bursts. It must be taken and released while CLK is low. In power-down the encoder's register clock is stopped by the kit's clock-gating cell, D is held at the register, and the register is cleared to code 0, so toggling data draws no current. fogs_driver stops its own clock buffer chain with a latch and gate that take PD while CLK is low, so its flip-flops keep the code latched before entry. fogs_bias cuts the reference branch from the IREF pin, pulls VBP to AVDD, so every source of the array is off, holds VBC one diode drop (0.47 to 0.77 V) below AVDD with about 0.1 uA, and opens its start-up chain. The IREF pin is then tied to VSS through an hv NMOS, so the outside 50 uA sink draws its current from VSS. With an NMOS mirror as the sink the pin stays between -0.083 V and VSS through power-down and wake-up (powerdown testbench, iref_min_v, at the three corners). While DVDD is absent a detector on AVDD holds the bias in power-down by itself, whatever the level of PD, and the macrocell then draws 0.15 to 0.44 uA from AVDD (startup testbench, 10 us with DVDD at 0 V).
 
-After PD falls, the first code latched is 0 and the next one is the input's, and the output reaches full scale within 0.5 LSB within the wake-up time of the results table, which is set by the bias recharging VBP and the array's gates. The output does not overshoot full scale by more than 0.15 % at wake-up (wake_overshoot_pct of the powerdown testbench at the three corners), because VBC starts near its running level. The power-down current of the results table is the mean AVDD and DVDD current of the transistor-level blocks over the last 6 of 10 power-down periods, with CLK running at 200 MHz and D toggling, because the first periods carry the charge of the gate lines. At the slow corner that window still holds the recharge of VBC to its power-down level, which takes about 2 us, so the row misses its limit there (13.2 uA) and stands on the pending list. The settled power-down current of fogs_bias, fogs_array and fogs_switch is 0.3 to 0.5 uA from AVDD at every corner. The encoder is RTL in the co-simulation, so its own power-down current comes from report_power on its routed netlist (row encoder_powerdown), and the sum of both is given under the table.
+After PD falls, the first code latched is 0 and the next one is the input's, and the output reaches full scale within 0.5 LSB within the wake-up time of the results table, which is set by the bias recharging VBP and the array's gates. After the ten periods of power-down of the powerdown testbench the output overshoots full scale by at most 0.15 % at wake-up (wake_overshoot_pct at the three corners). After a power-down long enough for VBC to reach its clamp level (a few microseconds) the output overshoots full scale by more than 0.15 % and settles within 0.5 LSB later than the wake-up time of the results table. The power-down current of the results table is the mean AVDD and DVDD current of the transistor-level blocks over the last 6 of 10 power-down periods, with CLK running at 200 MHz and D toggling, because the first periods carry the charge of the gate lines. At the slow corner that window still holds the recharge of VBC to its power-down level, which takes about 2 us, so the row misses its limit there (13.2 uA) and stands on the pending list. The settled power-down current of fogs_bias, fogs_array and fogs_switch is 0.3 to 0.5 uA from AVDD at every corner. The encoder is RTL in the co-simulation, so its own power-down current comes from report_power on its routed netlist (row encoder_powerdown), and the sum of both is given under the table.
 
 Every hv gate stays within 3.3 V and every lv gate within 1.65 V of both its diffusions at AVDD 3.6 V, running, in power-down and with DVDD absent, settled and through every power-up order (rows startup_hv_gate, startup_lv_device, powerdown_hv_gate_run, powerdown_hv_gate_asleep, oxide_settled_hv and oxide_settled_lv).
 

@@ -369,3 +369,8 @@ The figures in this table come from ``signoff sim`` runs of the reworked bias at
      - An operating point that falls back to a transient from zero keeps unsettled leakage nodes, and ff at 125 C was not a corner of CI.
      - The settled testbench fails on that fallback, solves every state from two starts that must agree within 10 mV, and runs at -40 and 125 C at every corner with AVDD at 3.6 V.
      - Rows oxide_settled_hv and oxide_settled_lv; the starts agreed within 0.001 mV in the six runs of CI.
+   * - X6
+     - minor
+     - After microseconds of power-down VBC arrives after VBP, so the output overshoots full scale by over 0.15 % and wakes later.
+     - None, no row is missed; the documents bound both to ten periods.
+     - No testbench holds PD longer.

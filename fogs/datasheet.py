@@ -25,10 +25,12 @@ SOURCES = {
     "encoder": "encoder RTL and model in Icarus",
     "flow": "encoder after the stock flow, slow and fast Liberty",
 }
-MODEL_FIGURES = {"linearity.model_inl_error_lsb": "model against the extracted array, same draw",
-                 "linearity.model_sfdr_dbc": "model, parameters from the extracted array",
-                 "linearity.model_settling_error_pct": "model against fogs_core on transistors, extracted array",
-                 "linearity.model_glitch_error_pvs": "model against fogs_core on transistors, extracted array"}
+# figures whose source says more than their testbench's
+FIGURE_SOURCES = {"linearity.model_inl_error_lsb": "model against the extracted array, same draw",
+                  "linearity.model_sfdr_dbc": "model, parameters from the extracted array",
+                  "linearity.model_settling_error_pct": "model against fogs_core on transistors, extracted array",
+                  "linearity.model_glitch_error_pvs": "model against fogs_core on transistors, extracted array",
+                  "powerdown.wake_up_us": SOURCES["powerdown"] + ", after ten periods of power-down"}
 
 
 class DatasheetError(RuntimeError):
@@ -80,8 +82,8 @@ def limit_text(row):
 
 
 def source_of(figure):
-    if figure in MODEL_FIGURES:
-        return MODEL_FIGURES[figure]
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
     bench = figure.split(".")[0]
     if bench not in SOURCES:
         raise DatasheetError(f"no source is known for the figure {figure}")

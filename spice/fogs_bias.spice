@@ -7,7 +7,7 @@ xcs nref VBP AVDD AVDD sg13_hv_pmos w=12.37u l=1.27u ng=3
 * the array cascode scaled by 3.1875, drain on VBP (sooch connection)
 xcc VBP VBC nref AVDD sg13_hv_pmos w=12.37u l=0.5u ng=3
 * iref leaves through a diode because two ports cannot share VBP
-* wide, so the pin stays at 0.74 V or more
+* wide, so the pin stays at 0.74 V at the slow corner
 xls VBP VBP nls VSS sg13_hv_nmos w=40u l=1u ng=4
 * cuts the branch from the pin in power-down, 10 mV at 50 uA
 xcut nls pass IREF VSS sg13_hv_nmos w=20u l=0.6u ng=2

@@ -71,7 +71,7 @@ Every figure below comes from one run of `.ci/run` in a fresh clone of commit be
 | startup_lv_device | startup.lv_gate_v | at most 1.65 V | 1.2 | 1.08 | 1.32 | extracted array, schematic bias, switches and drivers |
 | dvdd_absent_current | startup.dvdd_absent_current_ua | at most 10 uA | 0.2389 | 0.151 | 0.4395 | extracted array, schematic bias, switches and drivers |
 | dvdd_reverse | startup.dvdd_reverse_ma | at most 0.05 mA | 0.005968 | 0.00455 | 0.006439 | extracted array, schematic bias, switches and drivers |
-| wake_up | powerdown.wake_up_us | at most 1 us | 0.4112 | 0.496 | 0.3579 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
+| wake_up | powerdown.wake_up_us | at most 1 us | 0.4112 | 0.496 | 0.3579 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim, after ten periods of power-down |
 | powerdown_current | powerdown.powerdown_current_ua | at most 10 uA | 5.824 | 13.21 | 5.206 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | powerdown_hv_gate_run | powerdown.hv_gate_run_v | at most 3.3 V | 2.827 | 2.615 | 3.067 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
 | powerdown_hv_gate_asleep | powerdown.hv_gate_powerdown_v | at most 3.3 V | 2.829 | 2.614 | 3.078 | extracted array, schematic bias, switches and drivers, encoder RTL in d_cosim |
@@ -128,7 +128,7 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 | AVDD | supply | 3.0 to 3.6 V | sources, bias |
 | DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
 | VSS | ground | 0 V | one ground for both supplies |
-| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS, and between -0.083 V and VSS in power-down with an NMOS mirror as the sink |
+| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS at the three corners, below 0.74 V with slow transistors at -40 C and AVDD 3.0 V, and above 1.4 V with fast transistors at 125 C and AVDD 3.6 V, and between -0.083 V and VSS in power-down with an NMOS mirror as the sink |
 | D[7:0] | input | DVDD levels | code, registered on the CLK rise |
 | CLK | input | DVDD levels, 200 MHz | sample clock |
 | RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
