@@ -31,7 +31,7 @@ The check that 10 mV on the four quarter-cells of one unary source moves it by 3
 Reference pin and VBP could not share a net
 -------------------------------------------
 
-fogs_bias first joined its IREF port to VBP through the kit's Rparasitic element, which signoff refused because the kit has no subcircuit of that name. IREF now leaves VBP through a diode-connected hv NMOS, so the pin sits one gate-source drop below VBP (0.76 V at slow, 1.05 V at typical, 1.39 V at fast) and the outside sink must work from below 0.75 V (fogs_bias, Topology).
+fogs_bias first joined its IREF port to VBP through the kit's Rparasitic element, which signoff refused because the kit has no subcircuit of that name. IREF now leaves VBP through a diode-connected hv NMOS, so the pin sits one gate-source drop below VBP (0.76 V at slow, 1.05 V at typical, 1.39 V at fast) and the outside sink must keep its current at the pin voltages given in the fogs_bias document (Topology).
 
 Unary line capacitance differed by 40 %
 ---------------------------------------

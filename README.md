@@ -128,7 +128,7 @@ The real-number model model/fogs_dac.sv runs in Icarus with the encoder's RTL in
 | AVDD | supply | 3.0 to 3.6 V | sources, bias |
 | DVDD | supply | 1.08 to 1.32 V | encoder, flip-flops, drivers |
 | VSS | ground | 0 V | one ground for both supplies |
-| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS at the three corners, below 0.74 V with slow transistors at -40 C and AVDD 3.0 V, and above 1.4 V with fast transistors at 125 C and AVDD 3.6 V, and between -0.083 V and VSS in power-down with an NMOS mirror as the sink |
+| IREF | input | 50 uA | reference current drawn out of the pin by an outside sink; the pin sits 0.75 to 1.4 V above VSS at the three corners, below 0.74 V with slow transistors at -40 C and AVDD 3.0 V, and above 1.4 V with fast transistors at 125 C and AVDD 3.6 V; in power-down it sits between -0.083 V and VSS with an NMOS mirror as the sink |
 | D[7:0] | input | DVDD levels | code, registered on the CLK rise |
 | CLK | input | DVDD levels, 200 MHz | sample clock |
 | RST_N | input | DVDD levels | asynchronous reset of the encoder, code 0 while low |
